@@ -1,0 +1,50 @@
+# watdsm: the modulator's benches and checks
+SHELL := /bin/bash
+VENV := build/venv
+PY := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CORNER ?= tt
+BENCH ?= dcmean
+
+.PHONY: main bench test check ci rtl setup clean
+
+# the whole modulator at typical: three dc means and the power
+main: setup rtl
+	signoff sim signoff/watdsm.toml dcmean --corner tt
+
+# one bench at one corner, e.g. make bench BENCH=settle CORNER=ss_cold
+bench: setup rtl
+	signoff sim signoff/watdsm.toml $(BENCH) --corner $(CORNER)
+
+test: setup
+	$(PY) -m pytest -q tests
+
+# what ci runs: tests, then sign-off whole, then the open items
+check: test rtl
+	@start=$$(date +%s); status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+ci:
+	bash .ci/run
+
+rtl: build/rtl/dsm_ctrl.vvp
+
+build/rtl/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s dsm_ctrl -o $@ $<
+
+setup: $(VENV)/ok
+
+$(VENV)/ok: requirements.txt
+	python3 -m venv $(VENV)
+	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build

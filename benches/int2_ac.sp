@@ -1,0 +1,123 @@
+second integrator, inverter loops broken at their inputs, static phases
+.param p1=1 xo=0
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefp vrefp 0 {vdd}
+ven en 0 {vdd}
+vt0 trim0 0 {trim0*vdd}
+vt1 trim1 0 {trim1*vdd}
+vt2 trim2 0 {trim2*vdd}
+vt3 trim3 0 {trim3*vdd}
+vimon imon 0 {vdd/2}
+xbias en trim0 trim1 trim2 trim3 imon bias_ok vgnr vgpr vbns vbps vbnc vbpc vdd vss bias
+xvcm en vcm vdd vss vcm
+
+* phases held in the phi1 (p1 = 1) or phi2 (p1 = 0) configuration; v = +1 in phi2
+vp1 phi1 0 {p1*vdd}
+vp1b phi1b 0 {(1-p1)*vdd}
+vp2 phi2 0 {(1-p1)*vdd}
+vp2b phi2b 0 {p1*vdd}
+vdp dacp 0 {(1-p1)*vdd}
+vdpb dacpb 0 {p1*vdd}
+vdn dacn 0 0
+vdnb dacnb 0 {vdd}
+vrst rst 0 0
+vrstb rstb 0 {vdd}
+vhi hi 0 {vdd}
+rinp vinp vcm 1k
+rinn vinn vcm 1k
+
+* the first integrator drives the input, held in reset on its own vdd/2 as a low-impedance source
+vcm1 vcm1 0 {vdd/2}
+xint1 vinp vinn vrefp x1p x1n dacp dacpb dacn dacnb phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
++ hi vss vgnr vgpr vbns vbps vbnc vbpc vcm1 vdd vss int1
+
+* the integrator as int2 builds it, with ac sources between its virtual grounds and the inverters
+xnet x1p x1n x2p x2n phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
++ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn cmn int2_net
+vbrp gip vgp dc 0 ac 1
+vbrn gin vgn dc 0 ac -1
+xip gip x2p vgnr vgpr vcm vbns vbps vbnc vbpc cmn phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xin gin x2n vgnr vgpr vcm vbns vbps vbnc vbpc cmn phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+
+* load: the summer
+xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
+
+* dc paths for the floating nodes of an ac operating point; 10 mohm holds them against switch leakage; the gate ones follow the virtual ground, so they carry no ac
+* gates follow the virtual ground as the refreshed gate caps do; xo offsets each output from its trip point
+efnp fnp 0 vol='v(gip)+v(vgnr)-v(vcm)'
+efpp fpp 0 vol='v(gip)+v(vgpr)-v(vcm)'
+efnn fnn 0 vol='v(gin)+v(vgnr)-v(vcm)'
+efpn fpn 0 vol='v(gin)+v(vgpr)-v(vcm)'
+efop fop 0 vol='v(x2p)-xo'
+efon fon 0 vol='v(x2n)+xo'
+rf1 xip.gn fnp 10meg
+rf2 xip.gp fpp 10meg
+rf3 xin.gn fnn 10meg
+rf4 xin.gp fpn 10meg
+rf5 gip fop 10meg
+rf6 gin fon 10meg
+rf7 xnet.bp vcm 10meg
+rf8 xnet.bn vcm 10meg
+rf9 xnet.tp vcm 10meg
+rf10 xnet.tn vcm 10meg
+rf11 sp vcm 10meg
+rf12 sn vcm 10meg
+rf13 xint1.xnet.bp vcm1 10meg
+rf14 xint1.xnet.bn vcm1 10meg
+rf15 xint1.xnet.tp vcm1 10meg
+rf16 xint1.xnet.tn vcm1 10meg
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+let pm = vector(4)
+let gain = vector(6)
+let k = 0
+foreach phase 1 0
+  alterparam p1=$phase
+  reset
+  ac dec 20 10 10g
+  let tp = -v(vgp)/v(gip)
+  let tn = -v(vgn)/v(gin)
+  let magp = db(tp)
+  let magn = db(tn)
+  let php = 180/pi*cph(tp)
+  let phn = 180/pi*cph(tn)
+  meas ac fcp when magp=0
+  meas ac fcn when magn=0
+  meas ac phcp find php at=fcp
+  meas ac phcn find phn at=fcn
+  let pm[k] = 180 + phcp
+  let pm[k+1] = 180 + phcn
+  let k = k + 2
+  print fcp fcn
+end
+alterparam p1=1
+let k = 0
+foreach offset 0 0.2 -0.2
+  alterparam xo=$offset
+  reset
+  ac lin 1 100 100
+  let gain[k] = db(v(x2p)/v(gip))
+  let gain[k+1] = db(v(x2n)/v(gin))
+  let k = k + 2
+end
+let pm_deg = vecmin(pm)
+let inv2_gain_db = gain[0]
+if gain[1] < inv2_gain_db
+  let inv2_gain_db = gain[1]
+end
+let inv2_gain_hi_db = gain[2]
+let k = 3
+while k < 6
+  if gain[k] < inv2_gain_hi_db
+    let inv2_gain_hi_db = gain[k]
+  end
+  let k = k + 1
+end
+print pm
+print gain
+print pm_deg inv2_gain_db inv2_gain_hi_db
+.endc
+.end

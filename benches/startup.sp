@@ -1,0 +1,157 @@
+startup bench: bias, vcm and int1 in reset, from a supply ramp and from en rising
+
+.param tramp=1u ten=1u
+
+* copy a: supply ramps from 0 v in 1 us with en tied high
+vsa sa 0 pwl(0 0 {tramp} {vdd})
+vdia sia 0 pwl(0 0 {tramp} {vdd})
+vcma sva 0 pwl(0 0 {tramp} {vdd})
+ren_a sa ena 1k
+rt3a sa t3a 1k
+rt0a 0 t0a 1k
+rima ina ima 1k
+eina ina 0 sa 0 0.5
+xba ena t0a t0a t0a t3a ima oka vgnra vgpra vbnsa vbpsa vbnca vbpca sa 0 bias
+xva ena vcma sva 0 vcm
+rinpa ina inpa 1k
+rinna ina inna 1k
+rrefa sa refpa 1k
+rhia sia hia 1k
+rloa 0 loa 1k
+xia inpa inna refpa outpa outna loa hia loa hia hia loa hia loa loa hia loa hia hia loa
++ vgnra vgpra vbnsa vbpsa vbnca vbpca vcma sia 0 int1
+
+* copy b: supply up, en rises at ten
+vsb sb 0 {vdd}
+vdib sib 0 {vdd}
+vcmb svb 0 {vdd}
+venb enbs 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+ren_b enbs enb 1k
+rt3b sb t3b 1k
+rt0b 0 t0b 1k
+vimb imb 0 {vdd/2}
+einb inb 0 sb 0 0.5
+xbb enb t0b t0b t0b t3b imb okb vgnrb vgprb vbnsb vbpsb vbncb vbpcb sb 0 bias
+xvb enb vcmb svb 0 vcm
+rinpb inb inpb 1k
+rinnb inb innb 1k
+rrefb sb refpb 1k
+* phases: static in the first run (phi1 high, phi2 low); the second run clocks copy b from tc and releases
+* its reset at tc + 0.5 us, with the dac alternating, for the ripple on the bias lines
+.param t=195.3125n tr=0.5n tc=100u
+vp1 p1s 0 pulse({vdd} 0 {tc+0.5*t-4n} {tr} {tr} {0.5*t+4n-2*tr} {t})
+vp1b p1bs 0 pulse(0 {vdd} {tc+0.5*t-4n} {tr} {tr} {0.5*t+4n-2*tr} {t})
+vp1d p1ds 0 pulse({vdd} 0 {tc+0.5*t-2.5n} {tr} {tr} {0.5*t+4n-2*tr} {t})
+vp1db p1dbs 0 pulse(0 {vdd} {tc+0.5*t-2.5n} {tr} {tr} {0.5*t+4n-2*tr} {t})
+vp2 p2s 0 pulse(0 {vdd} {tc+0.5*t} {tr} {tr} {0.5*t-4n} {t})
+vp2b p2bs 0 pulse({vdd} 0 {tc+0.5*t} {tr} {tr} {0.5*t-4n} {t})
+vp2d p2ds 0 pulse(0 {vdd} {tc+0.5*t+1.5n} {tr} {tr} {0.5*t-4n} {t})
+vp2db p2dbs 0 pulse({vdd} 0 {tc+0.5*t+1.5n} {tr} {tr} {0.5*t-4n} {t})
+vdp dps 0 pulse(0 {vdd} {tc+0.5*t+3n} {tr} {tr} {0.5*t-6n} {2*t})
+vdpb dpbs 0 pulse({vdd} 0 {tc+0.5*t+3n} {tr} {tr} {0.5*t-6n} {2*t})
+vdn dns 0 pulse(0 {vdd} {tc+1.5*t+3n} {tr} {tr} {0.5*t-6n} {2*t})
+vdnb dnbs 0 pulse({vdd} 0 {tc+1.5*t+3n} {tr} {tr} {0.5*t-6n} {2*t})
+vrst rsts 0 pwl(0 {vdd} {tc+0.5u} {vdd} {tc+0.5u+1n} 0)
+vrstb rstbs 0 pwl(0 0 {tc+0.5u} 0 {tc+0.5u+1n} {vdd})
+rc1 p1s p1 200
+rc2 p1bs p1b 200
+rc3 p1ds p1d 200
+rc4 p1dbs p1db 200
+rc5 p2s p2 200
+rc6 p2bs p2b 200
+rc7 p2ds p2d 200
+rc8 p2dbs p2db 200
+rc9 dps dp 200
+rc10 dpbs dpb 200
+rc11 dns dn 200
+rc12 dnbs dnb 200
+rc13 rsts rstc 200
+rc14 rstbs rstbc 200
+xib inpb innb refpb outpb outnb dp dpb dn dnb p1 p1b p1d p1db p2 p2b p2d p2db rstc rstbc
++ vgnrb vgprb vbnsb vbpsb vbncb vbpcb vcmb sib 0 int1
+
+* the other stacks on the bias lines: 2 int1 and 4 int2 inverters (3/8 size), as 3.5 int1 stacks
+xla1 vbpsa 0 cparasitic c=170f  $ estimate: starving-gate share of the 270 ff on vbps
+xla2 vbnsa 0 cparasitic c=50f  $ estimate: share of the 80 ff on vbns
+xla3 vgnra 0 cparasitic c=90f  $ estimate: refresh caps of six more inverters, 15 ff each
+xla4 vgpra 0 cparasitic c=270f  $ estimate: refresh caps of six more inverters, 45 ff each
+xla5 vbnca 0 cparasitic c=70f  $ estimate: nmos cascode gates, 20 ff an int1 stack
+xla6 vbpca 0 cparasitic c=200f  $ estimate: pmos cascode gates, 58 ff an int1 stack
+xlb1 vbpsb 0 cparasitic c=170f
+xlb2 vbnsb 0 cparasitic c=50f
+xlb3 vgnrb 0 cparasitic c=90f
+xlb4 vgprb 0 cparasitic c=270f
+xlb5 vbncb 0 cparasitic c=70f
+xlb6 vbpcb 0 cparasitic c=200f
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save i(vdia) i(vdib) v(vcma) v(vcmb) v(oka) v(okb) v(sb) i(vsb) i(vcmb) i(vimb)
+save v(vgnrb) v(vgprb) v(vbnsb) v(vbpsb) v(vbncb) v(vbpcb)
+tran 5n 14u 0 20n
+
+let ia = -i(vdia)
+let ib = -i(vdib)
+meas tran ia_end avg ia from=12u to=14u
+meas tran ib_end avg ib from=12u to=14u
+meas tran vcma_end avg v(vcma) from=12u to=14u
+meas tran vcmb_end avg v(vcmb) from=12u to=14u
+let ea = abs(ia - ia_end) - 0.1*ia_end
+let eb = abs(ib - ib_end) - 0.1*ib_end
+let ca = abs(v(vcma) - vcma_end) - 0.01*vcma_end
+let cb = abs(v(vcmb) - vcmb_end) - 0.01*vcmb_end
+meas tran ta when ea=0 cross=last
+meas tran tb when eb=0 cross=last
+meas tran tca when ca=0 cross=last
+meas tran tcb when cb=0 cross=last
+meas tran toka when v(oka)=0.6 rise=last
+meas tran tokb when v(okb)=0.6 rise=last
+meas tran okb_off max v(okb) from=0 to=0.9u
+meas tran ioff avg i(vsb) from=0.5u to=0.9u
+meas tran ioffv avg i(vcmb) from=0.5u to=0.9u
+meas tran vcm_off max v(vcmb) from=0.5u to=0.9u
+meas tran ibias avg i(vsb) from=12u to=14u
+meas tran ivcm avg i(vcmb) from=12u to=14u
+meas tran imon avg i(vimb) from=12u to=14u
+meas tran vsup avg v(sb) from=12u to=14u
+
+
+let t_start_us = 999
+let vcm_settle_us = 999
+let ok_delay_us = 999
+if (ta > 0) & (tb > 0)
+  let t_start_us = 1e6*max(ta, tb - 1u)
+end
+if (tca > 0) & (tcb > 0)
+  let vcm_settle_us = 1e6*max(tca, tcb - 1u)
+end
+if (toka > 0) & (tokb > 0) & (okb_off < 0.1)
+  let ok_delay_us = 1e6*max(toka, tokb - 1u)
+end
+let iq_ua = 1e6*ib_end/2
+let ibias_ua = -1e6*ibias
+let ivcm_ua = -1e6*ivcm
+let imon_ua = -1e6*imon
+let ioff_na = -1e9*(ioff + ioffv)
+let vcm_err_mv = 1e3*(vcmb_end - 0.5*vsup)
+print t_start_us vcm_settle_us ok_delay_us iq_ua ibias_ua ivcm_ua imon_ua vcm_err_mv ioff_na
+
+alterparam tc=3.5u
+reset
+tran 0.5n 5.5u
+meas tran rip_vgnr pp v(vgnrb) from=4.5u to=5.5u
+meas tran rip_vgpr pp v(vgprb) from=4.5u to=5.5u
+meas tran rip_vbns pp v(vbnsb) from=4.5u to=5.5u
+meas tran rip_vbps pp v(vbpsb) from=4.5u to=5.5u
+meas tran rip_vbnc pp v(vbncb) from=4.5u to=5.5u
+meas tran rip_vbpc pp v(vbpcb) from=4.5u to=5.5u
+meas tran rip_vcm pp v(vcmb) from=4.5u to=5.5u
+meas tran iclk avg i(vdib) from=4.5u to=5.5u
+let ripple_mv = 1e3*max(max(max(rip_vgnr, rip_vgpr), max(rip_vbns, rip_vbps)), max(rip_vbnc, rip_vbpc))
+let vcm_ripple_mv = 1e3*rip_vcm
+let iq_clocked_ua = -1e6*iclk/2
+print ripple_mv vcm_ripple_mv iq_clocked_ua
+.endc
+.end
