@@ -6,15 +6,19 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 BENCH ?= dcmean
 
-.PHONY: main bench test check ci rtl setup clean
+.PHONY: main bench mismatch test check ci rtl setup clean
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
-	signoff sim signoff/watdsm.toml dcmean --corner tt
+	signoff sim signoff/watdsm.toml dcmean --corner tt --samples 0
 
 # one bench at one corner, e.g. make bench BENCH=settle CORNER=ss_cold
 bench: setup rtl
-	signoff sim signoff/watdsm.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/watdsm.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the six mismatch samples of dcmean at typical
+mismatch: setup rtl
+	signoff sim signoff/watdsm.toml dcmean --corner tt --at dc_fs=0.0
 
 test: setup
 	$(PY) -m pytest -q tests
