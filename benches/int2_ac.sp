@@ -32,23 +32,24 @@ vcm1 vcm1 0 {vdd/2}
 xint1 vinp vinn vrefp x1p x1n dacp dacpb dacn dacnb phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 + hi vss vgnr vgpr vbns vbps vbnc vbpc vcm1 vdd vss int1
 
-* the integrator as int2 builds it, with ac sources between its virtual grounds and the inverters
+* the inverters' vcm port is the common-mode loop's output vcf, their starving gate cmn is on vbns, as in
+* the integrator; the integrator as int2 builds it, with ac sources between its virtual grounds and the inverters
 xnet x1p x1n x2p x2n phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
-+ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn cmn int2_net
++ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf int2_net
 vbrp gip vgp dc 0 ac 1
 vbrn gin vgn dc 0 ac -1
-xip gip x2p vgnr vgpr vcm vbns vbps vbnc vbpc cmn phi2 phi2b phi1 phi1b rst rstb vdd vss inv
-xin gin x2n vgnr vgpr vcm vbns vbps vbnc vbpc cmn phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xip gip x2p vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xin gin x2n vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
 
 * load: the summer
 xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
 
 * dc paths for the floating nodes of an ac operating point; 10 mohm holds them against switch leakage; the gate ones follow the virtual ground, so they carry no ac
-* gates follow the virtual ground as the refreshed gate caps do; xo offsets each output from its trip point
-efnp fnp 0 vol='v(gip)+v(vgnr)-v(vcm)'
-efpp fpp 0 vol='v(gip)+v(vgpr)-v(vcm)'
-efnn fnn 0 vol='v(gin)+v(vgnr)-v(vcm)'
-efpn fpn 0 vol='v(gin)+v(vgpr)-v(vcm)'
+* gates follow the virtual ground as the refreshed gate caps do, about vcf (the trip point follows vcf); xo offsets each output from its trip point
+efnp fnp 0 vol='v(gip)+v(vgnr)-v(vcf)'
+efpp fpp 0 vol='v(gip)+v(vgpr)-v(vcf)'
+efnn fnn 0 vol='v(gin)+v(vgnr)-v(vcf)'
+efpn fpn 0 vol='v(gin)+v(vgpr)-v(vcf)'
 efop fop 0 vol='v(x2p)-xo'
 efon fon 0 vol='v(x2n)+xo'
 rf1 xip.gn fnp 10meg
@@ -63,6 +64,9 @@ rf9 xnet.tp vcm 10meg
 rf10 xnet.tn vcm 10meg
 rf11 sp vcm 10meg
 rf12 sn vcm 10meg
+* the common-mode sense node follows the output common mode, so the common-mode loop closes at dc
+efm fm 0 vol='(v(x2p)+v(x2n))/2'
+rf17 xnet.m fm 10meg
 rf13 xint1.xnet.bp vcm1 10meg
 rf14 xint1.xnet.bn vcm1 10meg
 rf15 xint1.xnet.tp vcm1 10meg

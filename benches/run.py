@@ -8,10 +8,10 @@ from spice import main
 BENCHES = {
     "gain": (["int1_ac"], {"inv_gain_db": "inv_gain_db", "inv_gain_hi_db": "inv_gain_hi_db"}),
     "settle": (["settle"], {name: name for name in ("t_settle_ns", "t_settle_1fs_ns", "step_fs", "sign_ok")}),
-    "stab1": (["int1_ac", "cm"], {"pm_deg": "pm_deg", "cm_settle_cycles": "cm1_settle_cycles",
-                                  "cm_loop_gain": "cm1_loop_gain"}),
-    "stab2": (["int2_ac", "cm"], {"pm_deg": "pm_deg", "cm_settle_cycles": "cm2_settle_cycles",
-                                  "cm_loop_gain": "cm2_loop_gain"}),
+    "stab1": (["int1_ac", "cm"], {"pm_deg": "pm_deg", "cm_settle_cycles": "cm1_settle_cycles", "kc": "cm1_kc",
+                                  "kq": "cm1_kq", "cm_leak_mv": "cm1_leak_mv"}),
+    "stab2": (["int2_ac", "cm"], {"pm_deg": "pm_deg", "cm_settle_cycles": "cm2_settle_cycles", "kc": "cm2_kc",
+                                  "kq": "cm2_kq", "cm_leak_mv": "cm2_leak_mv"}),
 }
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 .include inv.sp
 
 .subckt int1_net inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn cmn
++ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf
 * sampling caps, bottom plates shorted in phi1 so no common-mode charge moves (r5)
 xcsp bp tp cap_cmim w=14.1u l=14.1u  $ cs1 = 0.3 pf: kT/C budget
 xcsn bn tn cap_cmim w=14.1u l=14.1u
@@ -23,34 +23,39 @@ xcin vgn outn cap_cmim w=40u l=40u
 xr1 vgp outp rst rstb vdd vss tgate wn=1u wp=2u  $ reset has 32 cycles
 xr2 vgn outn rst rstb vdd vss tgate wn=1u wp=2u
 
-* common-mode charge bridge: each virtual ground takes -cq (outp + outn - 2 vg) per cycle, no differential part
-xq1 rp lp cap_cmim w=14.1u l=14.1u  $ cq = 0.3 pf: ci/(ci + 2 cq) = 0.8 per cycle, 100 mV to 5 mV in ~14 cycles
-xq2 rp ln cap_cmim w=14.1u l=14.1u
-xq3 rn ln cap_cmim w=14.1u l=14.1u
-xq4 rn lp cap_cmim w=14.1u l=14.1u
-xq5 lp outp phi1 phi1b vdd vss tgate wn=2u wp=4u  $ 0.5u/1u at mid-rail left the bridge half done at ss_cold (28 cycles)
-xq6 ln outn phi1 phi1b vdd vss tgate wn=2u wp=4u
-xq7 rp vgp phi1 phi1b vdd vss tgate wn=2u wp=4u
-xq8 rn vgn phi1 phi1b vdd vss tgate wn=2u wp=4u
-xq9 lp vcm phi2 phi2b vdd vss tgate wn=2u wp=4u
-xq10 ln vcm phi2 phi2b vdd vss tgate wn=2u wp=4u
-xq11 rp vcm phi2 phi2b vdd vss tgate wn=2u wp=4u
-xq12 rn vcm phi2 phi2b vdd vss tgate wn=2u wp=4u
+* common mode (architecture, Common mode; R13, R15, R16): two integrating paths, no charge bridge
+* ccm a side drains the virtual ground: charged to vcm in phi1, on the virtual ground in phi2, it takes
+* kq = ccm/ci1 = 0.025 of the virtual ground's common-mode error onto ci1 each cycle
+xcqp qp vss cap_cmim w=6.3u l=6.3u  $ ccm1 = 60 ff (0.2 cs1, R17, R18)
+xcqn qn vss cap_cmim w=6.3u l=6.3u
+xq1 qp vcm phi1 phi1b vdd vss tgate wn=0.5u wp=1u  $ ~100 kohm at mid-rail at ss_cold: 6 ns on 60 ff
+xq2 qn vcm phi1 phi1b vdd vss tgate wn=0.5u wp=1u
+xq3 qp vgp phi2 phi2b vdd vss tgate wn=0.5u wp=1u
+xq4 qn vgn phi2 phi2b vdd vss tgate wn=0.5u wp=1u
 
-* proportional common-mode loop onto a quarter of the nmos starving devices
-xm1 cmn outp cap_cmim w=5.8u l=5.8u  $ 50 ff sense, small load on x1
-xm2 cmn outn cap_cmim w=5.8u l=5.8u
-xm3 mp1 mp2 cap_cmim w=2.6u l=2.6u  $ 10 ff refresh, sense caps settle in ~6 cycles
-xm4 mn1 mn2 cap_cmim w=2.6u l=2.6u
-xm5 mp1 vbns phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u  $ minimum: 10 ff refresh caps
-xm6 mp2 vcm phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
-xm7 mn1 vbns phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
-xm8 mn2 vcm phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
-xm9 mp1 cmn phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
-xm10 mp2 outp phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
-xm11 mn1 cmn phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
-xm12 mn2 outn phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
-xm13 cmn vbns rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the loop during reset
+* integrating cmfb onto the floating batteries' reference: the inverters' refresh caps are charged
+* against vcf instead of vcm, so each inverter's trip point follows vcf (the nmos starving devices give
+* the trip point only about 10 mv of range, too little to hold 100 mv of charge on ci). m follows the
+* output common mode through two sense caps; two refresh caps, emptied in phi1 and across the sense caps
+* in phi2, hold m's dc at the output common mode (one network for both sides)
+xm1 m outp cap_cmim w=3.6u l=3.6u  $ 20 ff sense
+xm2 m outn cap_cmim w=3.6u l=3.6u
+xm3 m rfp cap_cmim w=2.6u l=2.6u  $ 10 ff refresh: m's dc error falls to 2/3 a cycle
+xm4 m rfn cap_cmim w=2.6u l=2.6u
+xm5 rfp m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u  $ minimum: 10 ff refresh caps
+xm6 rfn m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
+xm7 rfp outp phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
+xm8 rfn outn phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
+xm9 m vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the sense node during reset
+* transconductor m - vcm into the hold cap on vcf: vcf integrates the output common-mode error, so the
+* output common mode settles to vcm and the trip points take the shift the virtual grounds need
+xo1 vcf m os vss sg13_lv_nmos w=1u l=2u  $ weak inversion: gm ~ 4 us at 125 na a side
+xo2 od vcm os vss sg13_lv_nmos w=1u l=2u
+xo3 os vbns vss vss sg13_lv_nmos w=1u l=2u  $ tail ~250 na from the starving bias, so gm tracks the trim
+xo4 od od vdd vdd sg13_lv_pmos w=1u l=4u  $ long: the mirror sits 0.2 v apart, so its offset scales with 1/l
+xo5 vcf od vdd vdd sg13_lv_pmos w=1u l=4u
+xch vcf vss cap_cmim w=11.5u l=11.5u  $ ch = 0.2 pf, with 1.6 pf of the inverters' refresh caps in phi2
+xm13 vcf vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the hold cap to vcm during reset
 
 * wire and plate loads
 xw1 tp vss cparasitic c=20f  $ assumed: 5% bottom-plate parasitic of cs1 plus input wire
@@ -64,7 +69,8 @@ xw6 vgn vss cparasitic c=10f
 .subckt int1 inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss
 xnet inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn cmn int1_net
-xip vgp outp vgnr vgpr vcm vbns vbps vbnc vbpc cmn phi2 phi2b phi1 phi1b rst rstb vdd vss inv
-xin vgn outn vgnr vgpr vcm vbns vbps vbnc vbpc cmn phi2 phi2b phi1 phi1b rst rstb vdd vss inv
++ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf int1_net
+* the inverters' vcm port is the loop's output vcf; their cmn (starving) gate sits on vbns
+xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
 .ends

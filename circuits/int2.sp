@@ -1,7 +1,7 @@
 .include inv.sp
 
 .subckt int2_net inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn cmn
++ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf
 * sampling caps: bottom plates shorted in phi1, top plates shorted in phi2, so only x1's difference moves charge
 xcsp bp tp cap_cmim w=8.1u l=8.1u  $ cs2 = 0.1 pf
 xcsn bn tn cap_cmim w=8.1u l=8.1u
@@ -18,34 +18,31 @@ xcin vgn outn cap_cmim w=12.9u l=12.9u
 xr1 vgp outp rst rstb vdd vss tgate wn=0.5u wp=1u  $ reset has 32 cycles
 xr2 vgn outn rst rstb vdd vss tgate wn=0.5u wp=1u
 
-* common-mode charge bridge, as in int1
-xq1 rp lp cap_cmim w=6.3u l=6.3u  $ cq = 60 ff: ci/(ci + 2 cq) = 0.68 a cycle
-xq2 rp ln cap_cmim w=6.3u l=6.3u
-xq3 rn ln cap_cmim w=6.3u l=6.3u
-xq4 rn lp cap_cmim w=6.3u l=6.3u
-xq5 lp outp phi1 phi1b vdd vss tgate wn=1u wp=2u  $ ~60 kohm at mid-rail at ss_cold: 4 ns on 60 ff
-xq6 ln outn phi1 phi1b vdd vss tgate wn=1u wp=2u
-xq7 rp vgp phi1 phi1b vdd vss tgate wn=1u wp=2u
-xq8 rn vgn phi1 phi1b vdd vss tgate wn=1u wp=2u
-xq9 lp vcm phi2 phi2b vdd vss tgate wn=1u wp=2u
-xq10 ln vcm phi2 phi2b vdd vss tgate wn=1u wp=2u
-xq11 rp vcm phi2 phi2b vdd vss tgate wn=1u wp=2u
-xq12 rn vcm phi2 phi2b vdd vss tgate wn=1u wp=2u
+* common mode as in int1 (R13, R15, R16): ccm drains each virtual ground, the cmfb integrates onto vcf
+xcqp qp vss cap_cmim w=3.6u l=3.6u  $ ccm2 = 20 ff: kq = ccm2/ci2 = 0.08 (0.2 cs2, R17)
+xcqn qn vss cap_cmim w=3.6u l=3.6u
+xq1 qp vcm phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u  $ minimum: 20 ff
+xq2 qn vcm phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
+xq3 qp vgp phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
+xq4 qn vgn phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 
-* proportional common-mode loop onto a quarter of the nmos starving devices
-xm1 cmn outp cap_cmim w=3.6u l=3.6u  $ 20 ff sense
-xm2 cmn outn cap_cmim w=3.6u l=3.6u
-xm3 mp1 mp2 cap_cmim w=2u l=2u  $ 6 ff refresh
-xm4 mn1 mn2 cap_cmim w=2u l=2u
-xm5 mp1 vbns phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
-xm6 mp2 vcm phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
-xm7 mn1 vbns phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
-xm8 mn2 vcm phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
-xm9 mp1 cmn phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
-xm10 mp2 outp phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
-xm11 mn1 cmn phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
-xm12 mn2 outn phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
-xm13 cmn vbns rst rstb vdd vss tgate wn=0.3u wp=0.6u
+* integrating cmfb onto the floating batteries' reference vcf, as in int1
+xm1 m outp cap_cmim w=3.6u l=3.6u  $ 20 ff sense
+xm2 m outn cap_cmim w=3.6u l=3.6u
+xm3 m rfp cap_cmim w=2.6u l=2.6u  $ 10 ff refresh
+xm4 m rfn cap_cmim w=2.6u l=2.6u
+xm5 rfp m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
+xm6 rfn m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
+xm7 rfp outp phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
+xm8 rfn outn phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
+xm9 m vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the sense node during reset
+xo1 vcf m os vss sg13_lv_nmos w=1u l=2u
+xo2 od vcm os vss sg13_lv_nmos w=1u l=2u
+xo3 os vbns vss vss sg13_lv_nmos w=1u l=2u  $ tail ~250 na from the starving bias
+xo4 od od vdd vdd sg13_lv_pmos w=1u l=4u
+xo5 vcf od vdd vdd sg13_lv_pmos w=1u l=4u
+xch vcf vss cap_cmim w=11.5u l=11.5u  $ ch = 0.2 pf, with 1.6 pf of the inverters' refresh caps in phi2
+xm13 vcf vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the hold cap to vcm during reset
 
 * wire and plate loads
 xw1 tp vss cparasitic c=8f  $ assumed: 5% bottom-plate parasitic of cs2 plus wire from int1
@@ -59,7 +56,8 @@ xw6 vgn vss cparasitic c=5f
 .subckt int2 inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss
 xnet inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
-+ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn cmn int2_net
-xip vgp outp vgnr vgpr vcm vbns vbps vbnc vbpc cmn phi2 phi2b phi1 phi1b rst rstb vdd vss inv
-xin vgn outn vgnr vgpr vcm vbns vbps vbnc vbpc cmn phi2 phi2b phi1 phi1b rst rstb vdd vss inv
++ rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf int2_net
+* the inverters' vcm port is the loop's output vcf; their cmn (starving) gate sits on vbns
+xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
 .ends
