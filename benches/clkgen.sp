@@ -42,7 +42,9 @@ xl9b phic_55 vss cparasitic c=300f
 set num_threads=1
 save v(vdd_45) i(vdd_45) i(vdd_55) v(phi1_45) v(phi1b_45) v(phi1d_45) v(phi1db_45) v(phi2_45) v(phi2b_45) v(phi2d_45) v(phi2db_45) v(phic_45)
 save v(phi1_55) v(phi1b_55) v(phi1d_55) v(phi1db_55) v(phi2_55) v(phi2b_55) v(phi2d_55) v(phi2db_55) v(phic_55)
-tran 20p 600n
+* 20 ps maximum step: at tt (121dada) nonoverlap12_ns, delay1_ns, edge_ns and clk_p_uw read 2.0841, 1.3928,
+* 0.2960 and 27.490, against 2.0846, 1.3936, 0.2954 and 27.473 with 10 ps (100 ps moved them 5 ps and 0.2 %)
+tran 20p 600n 0 20p
 
 let vsup = v(vdd_45)[0]
 let mid = 0.5*vsup

@@ -60,7 +60,9 @@ xldnb dacnb vss cparasitic c=20f
 .control
 set num_threads=1
 save v(vddc) i(vddc) v(phic) v(phi2d) v(inp) v(inn) v(q) v(qb) v(valid) v(dacp) v(dacn) v(dacpb) v(dacnb)
-tran 10p 1u
+* 10 ps maximum step: at tt (121dada) t_decide_ns and cmp_p_uw read 0.5684 and 1.5703, against 0.5690 and
+* 1.5712 with 5 ps; 50 ps moved them to 0.5593 and 1.5589
+tran 10p 1u 0 10p
 let vdiff = v(inp)-v(inn)
 
 let vsup = v(vddc)[0]

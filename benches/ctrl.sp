@@ -40,7 +40,9 @@ xlrstb int_rstb vss cparasitic c=200f
 .control
 set num_threads=1
 save v(vdd) v(clk) v(en) v(bias_ok) v(v) v(dout) v(ready) v(int_rst) v(int_rstb) i(vsup)
-tran 48.828125n 40u
+* output on a quarter-period grid (linearize below); maximum step a quarter period: at tt (121dada) every
+* figure read as with 10 ns but edge_max_ns, 0.2223 against 0.2197; a whole period gave the same as 48.8 ns
+tran 48.828125n 40u 0 48.828125n
 set tran_plot = $curplot
 
 let tclk = 195.3125e-9

@@ -58,8 +58,10 @@ set num_threads=1
 * operating point: gmin and source stepping, then a 10 us pseudo-transient in 10 ns steps (the default
 * 100 ns steps failed at ss_cold)
 optran 1 1 1 10n 10u 0
-save v(x1p) v(x1n) v(phi2) v(vdd)
-tran 0.5n 2.2u
+save v(x1p) v(x1n) v(phi2) v(vdd) v(dacp) v(dacn)
+* 0.5 ns output and maximum step: at tt (circuits of 121dada) t_settle_ns read 46.57, against 46.65 with
+* 0.25 ns; longer steps move it (1 ns: 46.19, 2 ns: 44.22): the 0.1 % crossing needs short steps in the tail
+tran 0.5n 2.2u 0 0.5n
 let x1 = v(x1p) - v(x1n)
 let half = v(vdd)/2
 
@@ -67,6 +69,8 @@ meas tran ta when v(phi2)=half rise=6
 meas tran xa0 find x1 at=ta
 meas tran xa find x1 at=1.47u
 let erra = abs(x1 - xa)/abs(xa - xa0)
+* a measure that fails leaves the value set before it, and the figure at its failing sentinel
+let tsa = 0
 meas tran tsa when erra=1e-3 cross=last from=ta to=1.47u
 let t_settle_ns = 999
 if (tsa > ta)
@@ -78,15 +82,23 @@ meas tran tb when v(phi2)=half rise=7
 meas tran xb0 find x1 at=tb
 meas tran xb find x1 at=1.97u
 let errb = abs(x1 - xb)/abs(xb - xb0)
+let tsb = 0
 meas tran tsb when errb=1e-3 cross=last from=tb to=1.97u
 let t_settle_1fs_ns = 999
 if (tsb > tb)
   let t_settle_1fs_ns = (tsb - tb)*1e9
 end
 
+* dc sign (design review R4): u = +0.5 fs and, from the comparator, v = -1 (dacn selected, dacp not) in the
+* integrating phase that starts near 2.07 us; x1 must rise over it
+let xc = -9
+let dpc = 9
+let dnc = -9
 meas tran xc find x1 at=2.16u
+meas tran dpc find v(dacp) at=2.12u
+meas tran dnc find v(dacn) at=2.12u
 let sign_ok = 0
-if (xc > xb)
+if (xc > xb) & (dnc > v(vdd)[0]/2) & (dpc < v(vdd)[0]/2)
   let sign_ok = 1
 end
 print t_settle_ns t_settle_1fs_ns step_fs sign_ok

@@ -90,7 +90,9 @@ xlb6 vbpcb 0 cparasitic c=200f
 set num_threads=1
 save i(vdia) i(vdib) v(vcma) v(vcmb) v(oka) v(okb) v(sb) i(vsb) i(vcmb) i(vimb)
 save v(vgnrb) v(vgprb) v(vbnsb) v(vbpsb) v(vbncb) v(vbpcb)
-tran 5n 14u 0 20n
+* 1 ns maximum step: at tt (circuits of 121dada) t_start_us read 2.0235, against 2.0234 with 0.5 ns;
+* longer steps delay the start from the supply ramp (2.5 ns: 2.0285, 5 ns: 2.0500, 20 ns: 2.0881)
+tran 5n 14u 0 1n
 
 let ia = -i(vdia)
 let ib = -i(vdib)
@@ -102,6 +104,13 @@ let ea = abs(ia - ia_end) - 0.1*ia_end
 let eb = abs(ib - ib_end) - 0.1*ib_end
 let ca = abs(v(vcma) - vcma_end) - 0.01*vcma_end
 let cb = abs(v(vcmb) - vcmb_end) - 0.01*vcmb_end
+* a failed time measure keeps its -1, and its figure the failing sentinel 999
+let ta = -1
+let tb = -1
+let tca = -1
+let tcb = -1
+let toka = -1
+let tokb = -1
 meas tran ta when ea=0 cross=last
 meas tran tb when eb=0 cross=last
 meas tran tca when ca=0 cross=last
@@ -140,7 +149,9 @@ print t_start_us vcm_settle_us ok_delay_us iq_ua ibias_ua ivcm_ua imon_ua vcm_er
 
 alterparam tc=3.5u
 reset
-tran 0.5n 5.5u
+* 5 ns maximum step: at tt (121dada) ripple_mv read 1.0420 and iq_clocked_ua 8.1416, against 1.0411 and
+* 8.1390 with 0.25 ns
+tran 0.5n 5.5u 0 5n
 meas tran rip_vgnr pp v(vgnrb) from=4.5u to=5.5u
 meas tran rip_vgpr pp v(vgprb) from=4.5u to=5.5u
 meas tran rip_vbns pp v(vbnsb) from=4.5u to=5.5u

@@ -1,0 +1,82 @@
+Verification
+============
+
+What CI simulates, and what it costs. ``make check`` (run by ``.ci/run``) runs ``signoff run`` on
+``signoff/watdsm.toml``, and signoff runs each bench once for each corner, ``at`` value and sample
+that its rows name; rows that name the same bench, corner, value and sample share one run. The rows
+are the locked ones in ``signoff/watdsm.limits.toml``; the corners are tt, ss_cold and ff_hot.
+
+CPU time is user plus system time of the whole command, one thread (every deck sets
+``num_threads=1``). Each run is one process, so CI spreads the runs over its cores. A bench's
+``minutes`` in ``signoff/watdsm.toml`` is about three times its slowest measured run (at least 2), so
+that a stalled run fails its row instead of using up CI's 120 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 28 10 34 10
+
+   * - Bench
+     - Runs in CI
+     - CPU-minutes a run (slowest)
+     - Run that measured it
+     - CPU-minutes
+   * - gain
+     - inv_gain: 3 corners = 3
+     - 0.33
+     - ``make bench BENCH=gain CORNER=ff_hot``, this work tree on 2026-12-23
+     - 1.0
+   * - settle
+     - settle: 3 corners = 3
+     - 1.8
+     - ``make bench BENCH=settle CORNER=ss_cold``, this work tree on 2026-12-23
+     - 5.3
+   * - stab1
+     - int1_stability, int1_cm_stability and the project's int1_cm_leak share: 3 corners = 3
+     - to be measured
+     -
+     -
+   * - stab2
+     - int2_stability, int2_cm_stability and the project's int2_cm_leak share: 3 corners = 3
+     - to be measured
+     -
+     -
+   * - startup
+     - bias_startup: 3 corners = 3
+     - 1.7
+     - ``make bench BENCH=startup CORNER=ss_cold``, this work tree on 2026-12-23
+     - 5.1
+   * - trim
+     - trim: 3 corners = 3
+     - 0.12
+     - ``make bench BENCH=trim CORNER=ss_cold``, this work tree on 2026-12-23
+     - 0.4
+   * - dcmean
+     - dc_mean, dc_mean_tt, power and model_agreement share 3 inputs x 3 corners = 9;
+       dc_mean_mismatch 6 samples at tt, 0 FS = 6; in all 15
+     - to be measured
+     -
+     -
+   * - clkgen, comparator, ctrl
+     - no row: 0 (``make bench`` only)
+     -
+     -
+     - 0
+   * - total
+     - 33 runs
+     -
+     -
+     - 11.8 and what stab1, stab2 and dcmean take
+
+The plan's budget for CI is 185 CPU-minutes in all (the architecture's table of budgets, design
+review R14 and R19): it also holds the model, the rtl bench and the flow, and the planted faults,
+which are not built yet and add runs when they come (``signoff/pending``). It gives a block bench
+at most 1.5 CPU-minutes a run: settle (1.8) and startup (1.7) are above it.
+
+Notes on the measured runs (circuits as they stood in this work tree between 21:55 and 22:17 on
+2026-12-23, while int1, int2 and inv were being changed):
+
+- A first gain run at ss_cold, made while int1 and its ac deck were being changed, found no
+  operating point and spent 2.2 CPU-minutes on the search before it failed; run again on the
+  changed deck it passed in 0.21. The gain minutes above are from that second set (22:15 to 22:17).
+- Every transient in settle, startup, clkgen, comparator and ctrl sets its maximum step on purpose;
+  gain and trim have none (ac and operating points only). See ``doc/notes/sim-bench-tmax.md``.
