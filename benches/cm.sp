@@ -67,7 +67,8 @@ xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
 csp sp 0 20f
 csn sn 0 20f
 
-* trapezoidal, reltol 1e-3 and a 2 ns maximum step: the figures are mv-sized; 1 ps shunts hold the nodes
+* trapezoidal, reltol 1e-3 and a 4 ns maximum step (against 2 ns at ff_hot, one run each: kc within
+* 0.002, cm_leak_mv within 0.1 mv, 77 s instead of about 100 s); 1 ps shunts hold the nodes
 * behind open switches in the ss_cold operating point (1 pa at 1 v, far under the 1 na leak)
 .option method=trap reltol=1e-3 rshunt=1e12
 .control
@@ -76,7 +77,7 @@ set num_threads=1
 * 100 ns steps failed at ss_cold)
 optran 1 1 1 10n 10u 0
 save v(x1p) v(x1n) v(x2p) v(x2n) v(vdd) v(vcm) xint1.vgp xint1.vgn xint2.vgp xint2.vgn
-tran 0.5n 20.63u 0 2n
+tran 0.5n 20.63u 0 4n
 let cm1 = (v(x1p) + v(x1n))/2 - v(vdd)/2
 let cm2 = (v(x2p) + v(x2n))/2 - v(vdd)/2
 let g1 = (v(xint1.vgp) + v(xint1.vgn))/2 - v(vcm)

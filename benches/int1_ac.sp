@@ -27,14 +27,14 @@ vhi hi 0 {vdd}
 rinp vinp vcm 1k
 rinn vinn vcm 1k
 
-* the inverters' vcm port is the common-mode loop's output vcf, their starving gate cmn is on vbns, as in
-* the integrator; the integrator as int1 builds it, with ac sources between its virtual grounds and the inverters
+* the inverters' vcm port is the common-mode loop's output vcf, as in the integrator; the integrator as
+* int1 builds it, with ac sources between its virtual grounds and the inverters
 xnet vinp vinn vrefp x1p x1n dacp dacpb dacn dacnb phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf int1_net
 vbrp gip vgp dc 0 ac 1
 vbrn gin vgn dc 0 ac -1
-xip gip x1p vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
-xin gin x1n vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xip gip x1p vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xin gin x1n vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
 
 * loads: the second integrator, held in reset on its own vdd/2 so that its inverters' imbalance stays off vcm,
 * and the summer
@@ -87,14 +87,79 @@ foreach phase 1 0
   let magn = db(tn)
   let php = 180/pi*cph(tp)
   let phn = 180/pi*cph(tn)
-  meas ac fcp when magp=0
-  meas ac fcn when magn=0
-  meas ac phcp find php at=fcp
-  meas ac phcn find phn at=fcn
-  let pm[k] = 180 + phcp
-  let pm[k+1] = 180 + phcn
+  let fr = real(frequency)
+  let nf = length(fr)
+  * margin at the active crossover: the first downward 0 db crossing. above it a voltage-broken loop
+  * shows the ratio of the impedances on either side of the break (capacitive feedthrough, near 0 db and
+  * near 0 degrees), not gain; where that plateau stays just above 0 db the active gain never crosses, so
+  * the margin is taken where |t| is least above the 10 db point, if that is within 1 db of 0 db. past it,
+  * wherever |t| >= 1 the phase must stay as far from -180: the margin is the least of both. -999 if none
+  let pm[k] = -999
+  let pm[k+1] = -999
+  let side = 0
+  while side < 2
+    if side = 0
+      let mg = magp
+      let ph = php
+    else
+      let mg = magn
+      let ph = phn
+    end
+    let i10 = -1
+    let i = 0
+    while i < nf - 1
+      if i10 < 0 and mg[i] >= 10 and mg[i+1] < 10
+        let i10 = i + 1
+      end
+      let i = i + 1
+    end
+    let ic = -1
+    let fx = 0
+    if i10 >= 0
+      let i = i10
+      while i < nf - 1
+        if ic < 0 and mg[i] >= 0 and mg[i+1] < 0
+          let ic = i + 1
+          let fx = mg[i]/(mg[i] - mg[i+1])
+        end
+        let i = i + 1
+      end
+      if ic < 0
+        let imin = i10
+        let i = i10
+        while i < nf
+          if mg[i] < mg[imin]
+            let imin = i
+          end
+          let i = i + 1
+        end
+        if mg[imin] < 1
+          let ic = imin
+        end
+      end
+    end
+    if ic > 0
+      let m = 180 + ph[ic-1] + fx*(ph[ic] - ph[ic-1])
+      if fx = 0
+        let m = 180 + ph[ic]
+      end
+      let i = ic
+      while i < nf
+        if mg[i] >= 0 and 180 - abs(ph[i]) < m
+          let m = 180 - abs(ph[i])
+        end
+        let i = i + 1
+      end
+      let pm[k+side] = m
+      let fc = fr[ic]
+      let mc = mg[ic]
+      echo "phi1 $phase side $&side: margin $&m deg, taken at $&fc hz, |t| $&mc db there"
+    else
+      echo "phi1 $phase side $&side: no active 0 db crossing found"
+    end
+    let side = side + 1
+  end
   let k = k + 2
-  print fcp fcn
 end
 alterparam p1=1
 let k = 0

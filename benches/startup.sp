@@ -70,19 +70,19 @@ rc14 rstbs rstbc 200
 xib inpb innb refpb outpb outnb dp dpb dn dnb p1 p1b p1d p1db p2 p2b p2d p2db rstc rstbc
 + vgnrb vgprb vbnsb vbpsb vbncb vbpcb vcmb sib 0 int1
 
-* the other stacks on the bias lines: 2 int1 and 4 int2 inverters (3/8 size), as 3.5 int1 stacks
-xla1 vbpsa 0 cparasitic c=170f  $ estimate: starving-gate share of the 270 ff on vbps
-xla2 vbnsa 0 cparasitic c=50f  $ estimate: share of the 80 ff on vbns
-xla3 vgnra 0 cparasitic c=90f  $ estimate: refresh caps of six more inverters, 15 ff each
-xla4 vgpra 0 cparasitic c=270f  $ estimate: refresh caps of six more inverters, 45 ff each
-xla5 vbnca 0 cparasitic c=70f  $ estimate: nmos cascode gates, 20 ff an int1 stack
-xla6 vbpca 0 cparasitic c=200f  $ estimate: pmos cascode gates, 58 ff an int1 stack
-xlb1 vbpsb 0 cparasitic c=170f
-xlb2 vbnsb 0 cparasitic c=50f
-xlb3 vgnrb 0 cparasitic c=90f
-xlb4 vgprb 0 cparasitic c=270f
-xlb5 vbncb 0 cparasitic c=70f
-xlb6 vbpcb 0 cparasitic c=200f
+* int2 on the bias lines: two inverters as int1's and its cmfb tail, in reset
+xla1 vbpsa 0 cparasitic c=100f  $ estimate: two 24u starving gates, 50 ff each
+xla2 vbnsa 0 cparasitic c=70f  $ estimate: two 8u starving gates (20 ff) and the cmfb tail (up to 30 ff)
+xla3 vgnra 0 cparasitic c=600f  $ refresh (200 ff) and coupling (100 ff) caps of two inverters, on vgnr in reset
+xla4 vgpra 0 cparasitic c=1.8p  $ refresh (600 ff) and coupling (300 ff) caps of two inverters
+xla5 vbnca 0 cparasitic c=40f  $ estimate: nmos cascode gates, 20 ff an inverter
+xla6 vbpca 0 cparasitic c=120f  $ estimate: pmos cascode gates, 58 ff an inverter
+xlb1 vbpsb 0 cparasitic c=100f
+xlb2 vbnsb 0 cparasitic c=70f
+xlb3 vgnrb 0 cparasitic c=600f
+xlb4 vgprb 0 cparasitic c=1.8p
+xlb5 vbncb 0 cparasitic c=40f
+xlb6 vbpcb 0 cparasitic c=120f
 
 .option method=gear reltol=1e-4
 
@@ -91,15 +91,17 @@ set num_threads=1
 save i(vdia) i(vdib) v(vcma) v(vcmb) v(oka) v(okb) v(sb) i(vsb) i(vcmb) i(vimb)
 save v(vgnrb) v(vgprb) v(vbnsb) v(vbpsb) v(vbncb) v(vbpcb)
 * 1 ns maximum step: at tt (circuits of 121dada) t_start_us read 2.0235, against 2.0234 with 0.5 ns;
-* longer steps delay the start from the supply ramp (2.5 ns: 2.0285, 5 ns: 2.0500, 20 ns: 2.0881)
-tran 5n 14u 0 1n
+* longer steps delay the start from the supply ramp (2.5 ns: 2.0285, 5 ns: 2.0500, 20 ns: 2.0881).
+* ending at 10 us instead of 14 us moved t_start_us by 0.4 ns and vcm_err_mv by 0.03 mV at tt, nothing
+* past the fourth digit at ff_hot, and saved about 15 s
+tran 5n 10u 0 1n
 
 let ia = -i(vdia)
 let ib = -i(vdib)
-meas tran ia_end avg ia from=12u to=14u
-meas tran ib_end avg ib from=12u to=14u
-meas tran vcma_end avg v(vcma) from=12u to=14u
-meas tran vcmb_end avg v(vcmb) from=12u to=14u
+meas tran ia_end avg ia from=8u to=10u
+meas tran ib_end avg ib from=8u to=10u
+meas tran vcma_end avg v(vcma) from=8u to=10u
+meas tran vcmb_end avg v(vcmb) from=8u to=10u
 let ea = abs(ia - ia_end) - 0.1*ia_end
 let eb = abs(ib - ib_end) - 0.1*ib_end
 let ca = abs(v(vcma) - vcma_end) - 0.01*vcma_end
@@ -121,10 +123,10 @@ meas tran okb_off max v(okb) from=0 to=0.9u
 meas tran ioff avg i(vsb) from=0.5u to=0.9u
 meas tran ioffv avg i(vcmb) from=0.5u to=0.9u
 meas tran vcm_off max v(vcmb) from=0.5u to=0.9u
-meas tran ibias avg i(vsb) from=12u to=14u
-meas tran ivcm avg i(vcmb) from=12u to=14u
-meas tran imon avg i(vimb) from=12u to=14u
-meas tran vsup avg v(sb) from=12u to=14u
+meas tran ibias avg i(vsb) from=8u to=10u
+meas tran ivcm avg i(vcmb) from=8u to=10u
+meas tran imon avg i(vimb) from=8u to=10u
+meas tran vsup avg v(sb) from=8u to=10u
 
 
 let t_start_us = 999

@@ -90,8 +90,14 @@ class Tester:
         return values.get("imon")
 
 
+# each inverter's own stack current: int1's supply also feeds its common-mode transconductor
+STACKS = {"iq_p": "xi.xip", "iq_n": "xi.xin"}
+
+
 def quiescent(name, temp, vdd, code, sweep=False):
-    control = ["op", "let iq = -i(vdi)/2", "let ok = v(ok)", "let imon_mid = -i(vim)", "print iq ok imon_mid"]
+    control = ["op"]
+    control += [f"let {key} = @n.{path}.xps.nsg13_lv_pmos[ids]" for key, path in STACKS.items()]
+    control += ["let int1 = -i(vdi)", "let ok = v(ok)", "let imon_mid = -i(vim)", "print iq_p iq_n int1 ok imon_mid"]
     if sweep:
         for label, volts in (("low", "0.1"), ("high", "-0.1")):
             control += [f"alter vim dc = {vdd / 2 - float(volts):.4f}", "op", f"let imon_{label} = -i(vim)", f"print imon_{label}"]
@@ -100,6 +106,7 @@ def quiescent(name, temp, vdd, code, sweep=False):
         numbers = {key: float(value) for key, value in values.items()}
         if numbers["ok"] < 0.9 * vdd:
             raise SimulationError(f"{name}: bias_ok is low")
+        numbers["iq"] = max((numbers[key] for key in STACKS), key=lambda iq: abs(iq - IQ_TARGET))
         return numbers
     except (KeyError, ValueError) as error:
         raise SimulationError(f"{name}: no result for {error}") from None
@@ -127,6 +134,7 @@ def main():
     print(f"iq_ua = {iq * 1e6:.4f}")
     print(f"imon_flat_pct = {100 * (max(spread) - min(spread)) / abs(spread[1]):.3f}")
     print(f"iq_per_imon = {iq / abs(spread[1]):.3f}")
+    print(f"int1_ua = {trimmed['int1'] * 1e6:.4f}")
     return 0
 
 

@@ -61,11 +61,10 @@ xnok y vnm vss vss sg13_lv_nmos w=1u l=2u m=2
 * nmos replica: a whole int1 half at 8 ua, since narrower nmos fingers shift vgs by 20 mv
 xrnc vgnr vbnc rn1 vss sg13_lv_nmos w=8u l=0.3u
 xrni rn1 vgnr rn2 vss sg13_lv_nmos w=8u l=0.5u
-xrns rn2 ns vss vss sg13_lv_nmos w=6u l=0.5u
-xrnf rn2 ns vss vss sg13_lv_nmos w=2u l=0.5u
+xrns rn2 ns vss vss sg13_lv_nmos w=8u l=0.5u  $ one 8u device, as the inverter's starve: a 6u + 2u split set vgnr 6 % strong
 xrnr vbnc vgnr vss rppd w=0.5u l=53u  $ ~28 kohm: vbnc = vgnr + 0.22 v leaves the input ~0.2 v of vds
 xmns ns vp vdd vdd sg13_lv_pmos w=1u l=2u m=30
-xdns ns ns vss vss sg13_lv_nmos w=0.5u l=0.5u  $ 1 ua: vgs of a 6u starving device at 3 iq, corners within 20 mv
+xdns ns ns vss vss sg13_lv_nmos w=0.5u l=0.5u  $ 1 ua: the starving devices' gate, corners within 20 mv
 xmnl vbns vp vdd vdd sg13_lv_pmos w=1u l=2u m=30  $ own diode for the line: the replica settles before the line's cap is charged
 xdnl vbns vbns vss vss sg13_lv_nmos w=0.5u l=0.5u
 

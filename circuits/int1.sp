@@ -49,11 +49,11 @@ xm8 rfn outn phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 xm9 m vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the sense node during reset
 * transconductor m - vcm into the hold cap on vcf: vcf integrates the output common-mode error, so the
 * output common mode settles to vcm and the trip points take the shift the virtual grounds need
-xo1 vcf m os vss sg13_lv_nmos w=1u l=2u  $ weak inversion: gm ~ 4 us at 125 na a side
-xo2 od vcm os vss sg13_lv_nmos w=1u l=2u
-xo3 os vbns vss vss sg13_lv_nmos w=1u l=2u  $ tail ~250 na from the starving bias, so gm tracks the trim
-xo4 od od vdd vdd sg13_lv_pmos w=1u l=4u  $ long: the mirror sits 0.2 v apart, so its offset scales with 1/l
-xo5 vcf od vdd vdd sg13_lv_pmos w=1u l=4u
+xo1 vcf m os vss sg13_lv_nmos w=1u l=6u  $ long: drain-induced shift in vt sets the offset (vcf and od sit apart)
+xo2 od vcm os vss sg13_lv_nmos w=1u l=6u
+xo3 os vbns vss vss sg13_lv_nmos w=2u l=2u  $ tail from the starving bias: gm 9 to 13 us; 3u overshot at tt
+xo4 od od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ width puts od near vcf over corners: offset -2.6 to +2.1 mv (dc sweep)
+xo5 vcf od vdd vdd sg13_lv_pmos w=2.4u l=10u
 xch vcf vss cap_cmim w=11.5u l=11.5u  $ ch = 0.2 pf, with 1.6 pf of the inverters' refresh caps in phi2
 xm13 vcf vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the hold cap to vcm during reset
 
@@ -70,7 +70,7 @@ xw6 vgn vss cparasitic c=10f
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss
 xnet inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf int1_net
-* the inverters' vcm port is the loop's output vcf; their cmn (starving) gate sits on vbns
-xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
-xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+* the inverters' vcm port is the loop's output vcf
+xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
 .ends

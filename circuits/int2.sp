@@ -36,11 +36,11 @@ xm6 rfn m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
 xm7 rfp outp phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 xm8 rfn outn phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 xm9 m vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the sense node during reset
-xo1 vcf m os vss sg13_lv_nmos w=1u l=2u
-xo2 od vcm os vss sg13_lv_nmos w=1u l=2u
-xo3 os vbns vss vss sg13_lv_nmos w=1u l=2u  $ tail ~250 na from the starving bias
-xo4 od od vdd vdd sg13_lv_pmos w=1u l=4u
-xo5 vcf od vdd vdd sg13_lv_pmos w=1u l=4u
+xo1 vcf m os vss sg13_lv_nmos w=1u l=6u  $ as int1
+xo2 od vcm os vss sg13_lv_nmos w=1u l=6u
+xo3 os vbns vss vss sg13_lv_nmos w=2u l=2u
+xo4 od od vdd vdd sg13_lv_pmos w=2.4u l=10u
+xo5 vcf od vdd vdd sg13_lv_pmos w=2.4u l=10u
 xch vcf vss cap_cmim w=11.5u l=11.5u  $ ch = 0.2 pf, with 1.6 pf of the inverters' refresh caps in phi2
 xm13 vcf vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the hold cap to vcm during reset
 
@@ -57,7 +57,7 @@ xw6 vgn vss cparasitic c=5f
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss
 xnet inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf int2_net
-* the inverters' vcm port is the loop's output vcf; their cmn (starving) gate sits on vbns
-xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
-xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc vbns phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+* the inverters' vcm port is the loop's output vcf
+xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
 .ends

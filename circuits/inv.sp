@@ -1,14 +1,13 @@
 .include tgate.sp
 
-.subckt inv in out vgnr vgpr vcm vbns vbps vbnc vbpc cmn pha phab phb phbb rst rstb vdd vss
+.subckt inv in out vgnr vgpr vcm vbns vbps vbnc vbpc pha phab phb phbb rst rstb vdd vss
 * stack
 xps vrp vbps vdd vdd sg13_lv_pmos w=24u l=0.5u ng=3  $ sat current 3 iq: sits near the edge of triode at iq, so gm_dc ~ gm/2 (r2)
 xpi np gp vrp vdd sg13_lv_pmos w=24u l=0.5u ng=3  $ weak inversion at 8 ua, gm ~160 us; 8u fingers (wider single fingers model badly)
 xpc out vbpc np vdd sg13_lv_pmos w=24u l=0.3u ng=3  $ cascode, same density as the input device
 xnc out vbnc nn vss sg13_lv_nmos w=8u l=0.3u  $ cascode
 xni nn gn vrn vss sg13_lv_nmos w=8u l=0.5u  $ weak inversion at 8 ua, gm ~170 us
-xns vrn vbns vss vss sg13_lv_nmos w=6u l=0.5u  $ starve, 3/4 of the replica's width from the bias
-xnf vrn cmn vss vss sg13_lv_nmos w=2u l=0.5u  $ starve, 1/4 driven by the common-mode loop
+xns vrn vbns vss vss sg13_lv_nmos w=8u l=0.5u  $ starve, the replica's width
 
 * floating gate bias
 xccn gn in cap_cmim w=8.2u l=8.2u  $ 100 ff, > 5 cgg of the nmos input (15 ff)

@@ -10,9 +10,9 @@ it. The plan replaces it with two integrating paths (architecture, Common mode; 
   Nothing else sets the common-mode charge on Ci (R13).
 - The CMFB integrates: a node m follows the output common mode through two 20 fF sense caps (two 10 fF
   refresh caps, emptied in phi1 and put across the sense caps in phi2, hold m's dc at the output common
-  mode; one network for both sides), and a five-transistor transconductor (m against VCM, about 0.25 uA
-  tail from vbns) integrates the error on a hold cap. So the output common mode goes to VDD/2 exactly
-  and the trip point takes whatever shift the virtual grounds need (R16: a proportional loop leaves
+  mode; one network for both sides), and a five-transistor transconductor (m against VCM, a tail from
+  vbns: 1u/2u at first, 2u/2u since int1-cm-transconductor-offset.md) integrates the error on
+  a hold cap. So the output common mode goes to VDD/2 exactly and the trip point takes whatever shift the virtual grounds need (R16: a proportional loop leaves
   (e0 + q/Ccm)/G on the output).
 
 ## Where the CMFB acts: the floating batteries' reference, not the starving device
@@ -28,7 +28,8 @@ the trip point can move as far as the charge needs.
 So the hold node vcf is the reference of the floating batteries instead: the inverters' refresh caps are
 charged in phi2 to vgnr - vcf and vgpr - vcf (the inverter's vcm port is wired to vcf in int1 and int2;
 inv.sp's ports are unchanged), so each trip point follows vcf with the full range. The starving gate cmn
-sits on vbns. The refresh then lags: a gate kept 0.87 of its error a cycle with the 15 fF / 45 fF refresh
+sat on vbns; since int1-cm-transconductor-offset.md the two starving devices are one and inv has no cmn
+port. The refresh then lags: a gate kept 0.87 of its error a cycle with the 15 fF / 45 fF refresh
 caps, which leaves a loop that needs 30 to 60 cycles (two-state model plus the lag). The refresh caps are
 now 200 fF and 600 fF (0.37 of the error kept a cycle); with 100 fF / 300 fF (0.54 kept) int1 came back
 in 5 cycles but sat at +4.7 mV for 15 cycles while the trip point followed Ccm's drain. vcf is preset to
@@ -50,30 +51,41 @@ sequence +1, -1, -1, +1 keeps both integrators from ramping (an alternating one 
 
 ## Figures
 
-`make bench BENCH=stab1 CORNER=tt` and `BENCH=stab2` (trim code 8):
+Commit 3bd1582 (trim codes 8 at tt, 12 at ss_cold, 4 at ff_hot):
 
 | run | pm_deg | cm_settle_cycles | kc | kq | kq/kc | cm_leak_mv | CPU s |
 |---|---|---|---|---|---|---|---|
 | stab1 tt | 100.3 | 6 | 0.60 | 0.0195 | 0.033 | 2.31 | 105 |
 | stab2 tt | 136.7 | 8 | 0.85 | 0.0998 | 0.118 | 1.69 | 106 |
-| stab1 ss_cold (code 12) | 113.7 | 5 | 0.67 | 0.0210 | 0.031 | 1.15 | 113 |
+| stab1 ss_cold | 113.7 | 5 | 0.67 | 0.0210 | 0.031 | 1.15 | 113 |
 | stab2 ss_cold | no value: int2_ac found no 0 dB crossing in phi1 | | | | | | 13 |
-| stab1 ff_hot (code 4) | 98.2 | 999 | 0.46 | 0.0186 | 0.040 | 8.52 | 98 |
-| stab2 ff_hot (code 4) | 118.8 | 999 | 0.54 | 0.0564 | 0.104 | 7.41 | 100 |
+| stab1 ff_hot | 98.2 | 999 | 0.46 | 0.0186 | 0.040 | 8.52 | 98 |
+| stab2 ff_hot | 118.8 | 999 | 0.54 | 0.0564 | 0.104 | 7.41 | 100 |
 
-`make bench BENCH=settle CORNER=tt`: t_settle_ns = 48.6 (90 ns limit); `make bench BENCH=gain CORNER=tt`:
-inv_gain_db = 56.6.
+Commit 1dc77e1 with the changes described here and in int1-cm-transconductor-offset.md and
+int2-ac-feedthrough-plateau.md (transconductor resized, one starving device, margin at the active
+crossover, cm deck at a 4 ns maximum step), each run once with `signoff sim ... --samples 0`, two at a
+time (CPU s is the whole command, trim search included):
+
+| run | pm_deg | cm_settle_cycles | kc | kq | kq/kc | cm_leak_mv | CPU s |
+|---|---|---|---|---|---|---|---|
+| stab1 tt | 100.5 | 9 | 0.55 | 0.0126 | 0.023 | 1.78 | 78 |
+| stab2 tt | 137.6 | 9 | 0.91 | 0.0723 | 0.079 | 2.39 | 80 |
+| stab1 ss_cold | 113.5 | 8 | 0.71 | 0.0173 | 0.024 | 3.27 | 101 |
+| stab2 ss_cold | 149.4 | 7 | -0.17 (overshoot) | 0.0917 | - | 3.93 | 99 |
+| stab1 ff_hot | 98.3 | 9 | 0.41 | 0.0112 | 0.027 | 2.81 | 95 |
+| stab2 ff_hot | 119.1 | 9 | 0.49 | 0.0453 | 0.092 | 2.03 | 95 |
+
+stab2 ss_cold's kc is negative because the output common mode overshoots: 22.7, -5.5, -31.1, -36.1 mV in
+the first four samples (1 - sqrt(e2/e0) assumes a monotonic decay), then -4.4 to -4.7 mV in cycles 12 to
+16, inside the 5 mV band by a small margin. stab1 ff_hot undershoots to -18 mV. `make bench BENCH=gain
+CORNER=ff_hot`: inv_gain_db = 55.6 (34 dB limit); `make bench BENCH=settle CORNER=ss_cold`: t_settle_ns = 59.9 (90 ns limit).
 
 ## Open
 
-- ff_hot: both loops settle within 5 cycles, then sit 7 to 8.5 mV high to the end of the run. The
-  transconductor holds m about 5 to 7 mV above VCM: a systematic offset, since its output vcf (about
-  0.58 V) and its mirror's diode od (0.81 V at 1.32 V) are 0.23 V apart. Longer devices (pair 6u, mirror
-  8u) were tried once on a 3 us scratch run and gave a larger undershoot (more gate load on m); not kept.
-  A cascode or a load whose drains sit at the same voltage is the next try.
-- ss_cold, int2_ac: in phi1 the loop gain falls to a plateau near 0 dB above 1 GHz (capacitive
-  feedthrough); the old circuit dipped to -0.27 dB and came back, the new one (larger refresh caps)
-  stays at +0.36 dB, so `meas ... when magp=0` finds nothing and the bench fails on the sentinel.
-  The phase margin should be taken at the active crossing, not on the feedthrough plateau.
-- kc at ff_hot (0.46 for int1) is under the plan's 0.5.
-- CPU: 98 to 113 s a run, over the 90 s aim.
+- kc under the plan's 0.5 at ff_hot: int1 0.41, int2 0.49. The response lags (refresh of m and of the
+  gates) and rings: a larger tail (3u) gave 0.44 at ff_hot and overshot at tt. The sense node's
+  load (the pair, now 1u/6u) adds to the lag; not tried: smaller hold or refresh caps, or another sense.
+- int2 at ss_cold rings (-36 mV after the 100 mV kick); kc as defined can't describe it.
+- CPU: 78 to 80 s at tt, 95 to 101 s at ss_cold and ff_hot (two runs side by side), over the 90 s aim at
+  those corners. The switches' RC on the refresh caps (0.5u/1u on 600 fF) was not shortened.
