@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was drawn by reviewers who saw only the specification and
 the plan. They worked concrete cases through it by hand and reported the faults below (R1 to R12),
-and the plan was fixed. A second reading of the plan and the specification, also by hand, found case
-C1. Each row names the test or run that now covers it; where that test is still to come, the row says
-so and the item is listed in ``signoff/pending``.
+and the plan was fixed. A second reading of the plan and the specification, also by hand, found R13;
+R14 comes from the record of CI's first runs of the whole circuit. The fixes for both were read once
+more against the specification and the revised plan, which found R15 to R19. Each row names the test
+or run that now covers it; where that test is still to come, the row says so and the item is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,9 +63,9 @@ so and the item is listed in ``signoff/pending``.
      - A common-mode loop updated once a cycle on top of the integrating Ci is second order and too
        slow for the 24-cycle rows.
      - Blocks int1_cm_stability and int2_cm_stability.
-     - Proportional control onto a quarter of the NMOS starving devices. Case C1 shows that this alone
-       cannot remove common-mode charge; the charge bridge of C1 now does the integrating.
-     - ``stab1`` and ``stab2`` print ``cm_settle_cycles`` and ``cm_loop_gain``.
+     - Superseded by R13 and R16: the common-mode feedback integrates, and Ccm drains the virtual
+       grounds.
+     - ``stab1`` and ``stab2`` print ``cm_settle_cycles``, ``kc`` and ``kq``.
    * - R8
      - A plain MSB-first search keeps the largest code below target, leaving up to a whole step, and
        the code range was not centred on the spread.
@@ -97,22 +99,63 @@ so and the item is listed in ``signoff/pending``.
      - About 350 devices over 192 cycles is about 5 minutes a run, and the plan's CI came to about
        200 CPU-minutes.
      - Costs CI time.
-     - Planted circuit faults go on block-bench rows; dcmean runs its three transients side by side.
-       The circuit has about 470 PSP devices; a whole-modulator run at reltol 1e-3 with chgtol 1e-15
-       (no run at it has stopped yet: two by hand and the 15 of one sign-off run,
-       ``doc/notes/sim-dcmean-stall.md``) took about
-       35 minutes with eight runs side by side, against about 50 at reltol 1e-4. With dcmean at three
-       corners and six mismatch samples (15 such runs), CI takes over an hour, well over the 30
-       minutes aimed at.
-     - CI wall time, printed by ``.ci/run``.
-   * - C1
-     - With the Cs1 bottom plates shorted in phi1, nothing but the trip point can move the virtual
-       grounds' common-mode charge, so the proportional loop of R7 only scales a common-mode error on
-       Ci by 1/(1 + K); switch charge injection and leakage accumulate on Ci.
-     - Blocks int1_cm_stability and int2_cm_stability.
-     - A cross-coupled charge bridge in each integrator: four caps Cq, connected in phi1 from each
-       output to both virtual grounds and shorted to VCM in phi2, remove 2 Cq (out_cm - vg_cm) from
-       each virtual ground every cycle and no differential charge (Cq = 0.3 pF in int1, 60 fF in int2).
-       Its kT/C adds about Cq/Cs1 to int1's sampled noise.
-     - ``stab1`` and ``stab2`` step the charge on all four Ci by 100 mV of common mode at the virtual
-       grounds, not at the outputs.
+     - Superseded by R14 and R19.
+     - ``doc/verification.rst``; CI wall time, printed by ``.ci/run``.
+   * - R13
+     - With the Cs1 bottom plates shorted in phi1 and the gates on floating batteries, nothing sets the
+       common-mode charge on Ci: a loop that moves the trip point leaves 100 mV of common-mode charge
+       on both Ci1 at 100/(1 + K) mV, and switch injection and leakage walk the output common mode to a
+       rail. A bench that steps the output nodes passes, because the inverters restore them.
+     - Blocks int1_cm_stability and int2_cm_stability and, in use, every row.
+     - Ccm a side (60 fF in int1, 20 fF in int2), charged to VCM in phi1 and put on its virtual ground in
+       phi2, with the integrating feedback of R16. A first fix, a cross-coupled charge bridge, worked
+       at tt (``doc/notes/int1-cm-charge-trapped.md``) and was replaced by the plan's two paths
+       (``doc/notes/int1-cm-integrating-paths.md``).
+     - ``stab1`` and ``stab2`` start from 100 mV of common-mode charge put on both Ci through the
+       virtual grounds, and print ``cm_leak_mv`` with 10 nA (int1) and 1 nA (int2) drawn from each
+       virtual ground for the whole run: the project's rows int1_cm_leak and int2_cm_leak (at most
+       20 mV).
+   * - R14
+     - CI time: the first three CI runs of the whole circuit ran past CI's 120 minutes. ngspice caps
+       its step at the print step unless TMAX is given, and a whole-modulator run took about 35
+       minutes.
+     - Blocks every landing.
+     - Every transient sets TMAX; dcmean runs once for each input and sample, so signoff spreads the
+       runs over the cores; every bench's ``minutes`` is about three times its slowest run. The
+       whole-modulator deck runs in about 9 CPU-minutes at tt, not the plan's 6
+       (``doc/notes/sim-phi1-breakpoints.md``, ``doc/notes/sim-dcmean-cpu.md``).
+     - ``doc/verification.rst``; CI wall time, printed by ``.ci/run``.
+   * - R15
+     - A proportional CMFB makes Ccm remove (Ccm/Ci) G/(1 + G) of the error a cycle, so 45 mV takes
+       34 cycles to reach 5 mV.
+     - Blocks int1_cm_stability.
+     - The CMFB integrates (R16); kc >= 0.5 and kq/kc <= 0.16.
+     - ``stab1`` and ``stab2`` print ``cm_settle_cycles``, ``kc`` and ``kq`` at every corner.
+   * - R16
+     - With Ccm holding the virtual ground at VCM, a proportional CMFB must keep an output error to hold
+       the trip shift (8.3 mV for int1 at 3 fC a cycle, 52 mV for int2 at 10 nA).
+     - Blocks int1_cm_stability, int2_cm_stability and cm_leak_mv.
+     - An integrating SC CMFB onto a hold capacitor. The plan put the hold node on part of the NMOS
+       starving devices; that gave the trip point only about 10 mV of range, so the hold node is the
+       reference of the inverters' floating-gate refresh instead, and each trip point follows it over
+       its full range (``doc/notes/int1-cm-integrating-paths.md``).
+     - ``stab1``, ``stab2`` (``cm_settle_cycles``, ``cm_leak_mv``).
+   * - R17
+     - Ccm charged to VCM adds Ccm times the trip difference to each cycle's charge: at Ccm = Cs1 the
+       input-referred offset doubles.
+     - Costs dc_mean_mismatch margin.
+     - Ccm only drains, at 0.2 Cs (60 fF and 20 fF); the int1 pair's trip sigma is budgeted at 5 mV.
+     - dc_mean_mismatch (six samples at tt).
+   * - R18
+     - Ccm on the virtual ground in phi2 lowers int1's feedback factor; with Ccm = Cs1 and 0.1 pF of
+       parasitics 0.1 % takes 95 ns.
+     - Blocks settle at the Gm floor.
+     - Ccm1 = 60 fF, in the settle bench's circuit with the estimated wire and plate loads.
+     - ``settle`` at every corner.
+   * - R19
+     - The CPU table left out the block runs and the model that each dcmean run needs for agree_fs,
+       and undercounted the logic's bench and flow: about 185 CPU-minutes in all.
+     - Costs CI time.
+     - The table of what CI simulates is kept in ``doc/verification.rst``; the model and the logic's
+       bench and flow are not built yet, so their runs are not in CI.
+     - ``doc/verification.rst``; CI wall time, printed by ``.ci/run``.

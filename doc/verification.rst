@@ -53,9 +53,10 @@ that a stalled run fails its row instead of using up CI's 120 minutes.
    * - dcmean
      - dc_mean, dc_mean_tt, power and model_agreement share 3 inputs x 3 corners = 9;
        dc_mean_mismatch 6 samples at tt, 0 FS = 6; in all 15
-     - to be measured
-     -
-     -
+     - 10.0
+     - ``signoff sim signoff/watdsm.toml dcmean --corner ss_cold --at dc_fs=0.0`` on commit 3bd1582
+       (597 s); tt runs took 535 to 584 s (``doc/notes/sim-dcmean-cpu.md``)
+     - 150
    * - clkgen, comparator, ctrl
      - no row: 0 (``make bench`` only)
      -
