@@ -58,17 +58,19 @@ def start(name, text):
     return subprocess.Popen(["ngspice", "-b", path.name], cwd=FOLDER, stdout=log, stderr=subprocess.STDOUT)
 
 
-# settings for a second and a third try at a transient that ngspice stops on 'timestep too small':
-# reltol 1e-4 (tighter settings stopped less often; a deck already at 1e-4 goes to 3e-5), then
-# trapezoidal integration
-RETRIES = [("tight", (("reltol=1e-3", "reltol=1e-4"), ("reltol=1e-4", "reltol=3e-5"))),
+# settings for a second and a third try at a transient that ngspice stops on 'timestep too small'. The
+# whole-modulator deck first tries another truncation-error factor: the stops depend on the trajectory,
+# and the run costs the same. Then reltol 1e-4 (tighter settings stopped less often; a deck already at
+# 1e-4 goes to 3e-5), then trapezoidal integration. A setting the deck does not hold is passed over.
+RETRIES = [("xtrtol", (("xtrtol=7", "xtrtol=5"),)),
+           ("tight", (("reltol=1e-3", "reltol=1e-4"), ("reltol=1e-4", "reltol=3e-5"))),
            ("trap", (("method=gear", "method=trap"),))]
 
 
 def finish(name, process, timeout=14400):
     """The log of a finished run. A run that ngspice stops on 'timestep too small', or that hangs, is run
-    again at a tighter reltol, then also with trapezoidal integration, and says so; any other failure, or
-    a third stop, raises."""
+    again with each setting of RETRIES that the deck holds, in turn, and says so; any other failure, or a
+    stop with no retry left, raises."""
     deck_text = (FOLDER / f"{name}.sp").read_text()
     retries = iter(RETRIES)
     while True:
@@ -80,9 +82,12 @@ def finish(name, process, timeout=14400):
         except Hung as hung:
             text = ""
             trouble = str(hung)
-        suffix, changes = next(retries, (None, ()))
-        change = next(((old, new) for old, new in changes if old in deck_text), None)
-        if suffix is None or change is None:
+        change = None
+        for suffix, changes in retries:
+            change = next(((old, new) for old, new in changes if old in deck_text), None)
+            if change:
+                break
+        if change is None:
             raise SimulationError(f"{name}: {trouble}, and no further retry is set, see {name}.log")
         old, new = change
         retry = f"{name}_{suffix}"
