@@ -27,3 +27,9 @@ side by side:
 The whole-modulator deck uses the last setting, with the breakpoints carried to 8 ns so that the later
 phi1 edge at ss_cold is covered. abstol 1e-10 and vntol 1e-5 were also tried (10 us runs): neither
 changed the Newton iterations, about four a time point.
+
+Check against a fine step, by hand at tt on the circuits of commit 3bd1582 with a DC input of +0.3 FS
+(not one of the rows' inputs, so that the mean is not a short repeating pattern): the deck's setting gave
+a triangular-weighted mean of +0.30000 FS (565 CPU-s); the same deck with TMAX 0.2 ns and xtrtol left at
+ngspice's 1 gave +0.30000 FS (1812 CPU-s), with the same 128 bits. The plan asks for agreement within
+0.002 FS.
