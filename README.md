@@ -5,7 +5,11 @@ voice and microphone input of a microcontroller, in IHP SG13G2 with 1.2 V lv MOS
 5.12 MHz and runs at OSR 128 for a 20 kHz band, from 1.14 to 1.32 V and -40 to 85 C. Both
 integrators are built around current-starved cascoded inverters instead of OTAs: the loop is a CIFF
 structure with input feed-forward, so the loop filter carries only shaped quantisation noise and an
-inverter's modest gain and swing are enough.
+inverter's modest gain and swing are enough. Each input gate of an inverter hangs on a floating bias
+refreshed every cycle from a replica. The common mode of each integrator is held by two integrating
+paths: a small capacitor a side (Ccm) drains the virtual ground towards VCM every cycle, and a
+switched-capacitor common-mode loop moves the reference of the floating biases until the output common
+mode sits at VDD/2.
 
 ```
  VINP/VINN --+--> [int1] --x1--> [int2] --x2--+
@@ -22,28 +26,31 @@ inverter's modest gain and swing are enough.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), with estimated wire and plate
-loads. The block-bench figures were made by `signoff sim signoff/watdsm.toml BENCH --corner C` on the
-circuits and benches of this commit. The whole-modulator figures (dcmean, offset) are from the
-clean-clone sign-off run (`.ci/run`, empty HOME) of commit 2b1727f, which has the circuits and benches
-of this commit. The model, the layout and the logic's own benches
-are open; `signoff/pending` lists each with its reason.
+loads, and was made by the clean-clone sign-off run (`.ci/run`, empty HOME, 8 cores) of commit
+d261e83, which has the circuits and benches of this commit. That run ended SIGNOFF OPEN: every
+transistor row below is met at every corner, and the open rows (the model, the logic's bench and
+flow) are parts not built yet, listed in `signoff/pending` with the int1 layout and the planted
+faults. Its wall time was 1464 s.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC mean error at -0.5 / 0 / +0.5 FS | within 0.02 FS | -0.00048 / 0.00000 / +0.00048 FS | -0.00048 / 0.00000 / +0.00048 FS | 0.00000 / 0.00000 / 0.00000 FS | dcmean |
-| Supply power from VDD and VREFP at 0 FS | at most 170 uW (tt) | 98.01 uW | 75.04 uW | 133.82 uW | dcmean |
-| DC mean at 0 FS with mismatch, six seeds | within 0.02 FS | seeds 1 to 6: -0.00144, -0.00240, +0.00288, +0.00337, +0.00625, -0.00192 FS | | | offset |
-| First-integrator inverter DC gain (at +-0.20 V output) | at least 34 dB | 55.95 (54.23) dB | 58.25 (56.59) dB | 54.39 (52.45) dB | gain |
-| First-integrator settling, 1.7 FS step (1 FS step) | at most 90 ns | 46.6 (42.7) ns | 61.0 (56.2) ns | 41.2 (38.3) ns | settle |
-| Inverter loop phase margin, int1 / int2 | at least 45 deg | 99.7 / 119.5 deg | 117.6 / 143.2 deg | 96.1 / 114.1 deg | stab1, stab2 |
-| Common-mode recovery from 100 mV on Ci, int1 / int2 | at most 24 cycles | 13 / 5 | 12 / 5 | 13 / 6 | stab1, stab2 |
-| Bias start-up (VCM settling) | at most 5 us | 2.09 (2.86) us | 1.88 (2.90) us | 2.94 (3.61) us | startup |
+| DC mean error at -0.5 / 0 / +0.5 FS | within 0.02 FS | 0.00000 / 0.00000 / 0.00000 FS | 0.00000 / 0.00048 / 0.00000 FS | 0.00000 / 0.00000 / 0.00000 FS | dcmean |
+| Supply power from VDD and VREFP at -0.5 / 0 / +0.5 FS | at most 170 uW (tt) | 103.6 / 104.1 / 103.6 uW | 80.2 / 80.5 / 80.1 uW | 140.6 / 141.1 / 140.6 uW | dcmean |
+| DC mean error at 0 FS with mismatch, six seeds | within 0.02 FS | seeds 1 to 6: 0.00096, 0.00000, 0.00048, 0.00048, 0.00096, 0.00192 FS | | | dcmean |
+| First-integrator inverter DC gain (at +-0.20 V output) | at least 34 dB | 56.3 (55.8) dB | 58.4 (57.9) dB | 55.6 (55.1) dB | gain |
+| First-integrator settling, 1.7 FS step (1 FS step) | at most 90 ns | 46.4 (43.1) ns | 59.9 (62.9) ns | 41.4 (38.7) ns | settle |
+| Inverter loop phase margin, int1 / int2 | at least 45 deg | 100.5 / 137.6 deg | 113.5 / 149.4 deg | 98.3 / 119.1 deg | stab1, stab2 |
+| Common-mode recovery from 100 mV of charge on Ci, int1 / int2 | at most 24 cycles | 9 / 9 | 8 / 7 | 9 / 9 | stab1, stab2 |
+| Output common-mode error with 10 nA (int1) and 1 nA (int2) drawn from the virtual grounds, int1 / int2 | at most 20 mV (project's own row) | 1.8 / 2.4 mV | 3.3 / 3.9 mV | 2.8 / 2.0 mV | stab1, stab2 |
+| Bias start-up (VCM settling) | at most 5 us | 1.62 (3.17) us | 2.09 (4.00) us | 2.93 (3.94) us | startup |
 | Quiescent current after trim (code) | within 8 % | 0.43 % (8) | 0.73 % (12) | 0.96 % (4) | trim |
 
 The untrimmed spread of the quiescent current is -12.3 % at ss and +16.3 % at ff; the trim bench also
 prints the drift from 27 C and 1.2 V to the corner's temperature and supply (-22.6 % at ss_cold,
 +20.8 % at ff_hot): the trim is set once, at 27 C and 1.2 V, and the rows above are judged with that
-code at the corner.
+code at the corner. The common-mode loops meet their rows, but at ff_hot they remove 0.41 (int1) and
+0.49 (int2) of the error a cycle, under the 0.5 aimed at. A whole-modulator run takes about
+10 CPU-minutes (`doc/notes/sim-dcmean-cpu.md`); `doc/verification.rst` has what CI simulates.
 
 ## Set-up and use
 
@@ -57,7 +64,9 @@ bash .ci/run       # installs what the checks use, then runs the test command, m
 
 `make check` runs the Python tests, then `signoff run` whole on each configuration in `signoff/`,
 prints `signoff/pending` and its own wall time. `make bench BENCH=settle CORNER=ss_cold` runs one
-bench at one corner.
+bench at one corner, and `make mismatch` runs dcmean's six mismatch samples at tt. `make main`
+exits non-zero while the model is not built, because its dcmean runs print no agreement with it
+(the model_agreement row); the three means and the power are printed above that verdict.
 
 `signoff` is a tool this project needs and does not contain. It judges the project against the
 specification's locked limits (`signoff/watdsm.limits.toml`, a copy of the lock). Its last line is
