@@ -79,6 +79,11 @@ whole-modulator run at 10 CPU-minutes is above the plan's 6 (``doc/notes/sim-dcm
 whole-modulator run that ngspice stops is run again (``benches/spice.py``), which adds up to one more
 run's time.
 
+The clean-clone sign-off run of commit d261e83 (``.ci/run``, empty HOME, 8 cores) took 1464 s of
+wall time, 24 minutes, with one whole-modulator run stopped and run again
+(``doc/notes/sim-phi1-breakpoints.md``). At about 170 CPU-minutes a 2-core machine would take about
+90 minutes.
+
 Notes on the measured runs:
 
 - A first gain run at ss_cold, made while int1 and its ac deck were being changed, found no

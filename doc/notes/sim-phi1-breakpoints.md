@@ -33,3 +33,11 @@ Check against a fine step, by hand at tt on the circuits of commit 3bd1582 with 
 a triangular-weighted mean of +0.30000 FS (565 CPU-s); the same deck with TMAX 0.2 ns and xtrtol left at
 ngspice's 1 gave +0.30000 FS (1812 CPU-s), with the same 128 bits. The plan asks for agreement within
 0.002 FS.
+
+The breakpoints did not remove every stop. Two mismatch samples at tt stopped the same way 0.98 ns into
+a CLK falling edge, where the comparator fires: sample 5 at 13.99 us in a `make mismatch` run on commit
+1dc77e1, and sample 6 at 13.60 us in the clean-clone sign-off run of commit d261e83; none of the 14
+other runs of that sign-off stopped. benches/spice.py now runs a stopped whole-modulator deck again with
+xtrtol 5, which costs one more run and not the slower reltol 1e-4 retry (sample 5's retry at reltol
+1e-4 had used 20 CPU-minutes when it was stopped by hand, unfinished). Sample 6's retry finished with
+a mean of +0.00192 FS. Which device fails its convergence test there is still open.
