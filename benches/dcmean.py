@@ -10,7 +10,7 @@ from watdsm.bitstream import MeasureError, dout_bits, mean_power, read_table, tr
 COLUMNS = ["clk", "dout", "ready", "i_vdd", "i_vrefp"]
 
 
-def measure(uin):
+def measure():
     time, data = read_table(FOLDER / "dcmean.txt", COLUMNS)
     bits, samples = dout_bits(time, data["clk"], data["dout"], data["ready"], VDD)
     period = samples[1] - samples[0]
@@ -32,7 +32,7 @@ def main():
         shutil.copy(ROOT / "build" / "rtl" / "dsm_ctrl.vvp", FOLDER / "dsm_ctrl.vvp")
         name = "dcmean"
         finish(name, start(name, deck(name, bench_body(name), params={"uin": uin, **code_params(code)})))
-        mean, power = measure(uin)
+        mean, power = measure()
     except (SimulationError, MeasureError, TrimError) as failure:
         print(f"# dcmean failed: {failure}")
         return 1
