@@ -38,7 +38,7 @@ or run that now covers it; where that test is still to come, the row says so and
        against 24 mV (0.02 FS).
      - Blocks dc_mean_mismatch.
      - As R2; the input-referred offset is set by the input devices and the floating-gate caps.
-     - ``offset`` with six mismatch seeds (dc_mean_mismatch).
+     - ``dcmean`` with six mismatch seeds at tt (dc_mean_mismatch).
    * - R4
      - The signs of the paths were unstated; one crossed pair makes the states grow without bound.
      - Blocks every row if wired wrong.
