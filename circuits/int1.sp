@@ -50,10 +50,10 @@ xm9 m vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the sense node durin
 * transconductor m - vcm into the hold cap on vcf: vcf integrates the output common-mode error, so the
 * output common mode settles to vcm and the trip points take the shift the virtual grounds need
 xo1 vcf m os vss sg13_lv_nmos w=1u l=6u  $ long: drain-induced shift in vt sets the offset (vcf and od sit apart)
-xo2 od vcm os vss sg13_lv_nmos w=1u l=6u
+xo2 od vcm os vss sg13_lv_nmos w=1u l=6u  $ pair half, as xo1
 xo3 os vbns vss vss sg13_lv_nmos w=2u l=2u  $ tail from the starving bias: gm 9 to 13 us; 3u overshot at tt
 xo4 od od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ width puts od near vcf over corners: offset -2.6 to +2.1 mv (dc sweep)
-xo5 vcf od vdd vdd sg13_lv_pmos w=2.4u l=10u
+xo5 vcf od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ mirror half, as xo4
 xch vcf vss cap_cmim w=11.5u l=11.5u  $ ch = 0.2 pf, with 1.6 pf of the inverters' refresh caps in phi2
 xm13 vcf vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the hold cap to vcm during reset
 

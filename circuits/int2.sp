@@ -31,16 +31,16 @@ xm1 m outp cap_cmim w=3.6u l=3.6u  $ 20 ff sense
 xm2 m outn cap_cmim w=3.6u l=3.6u
 xm3 m rfp cap_cmim w=2.6u l=2.6u  $ 10 ff refresh
 xm4 m rfn cap_cmim w=2.6u l=2.6u
-xm5 rfp m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
+xm5 rfp m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u  $ minimum: 10 ff refresh caps
 xm6 rfn m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
 xm7 rfp outp phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 xm8 rfn outn phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 xm9 m vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the sense node during reset
 xo1 vcf m os vss sg13_lv_nmos w=1u l=6u  $ as int1
-xo2 od vcm os vss sg13_lv_nmos w=1u l=6u
-xo3 os vbns vss vss sg13_lv_nmos w=2u l=2u
-xo4 od od vdd vdd sg13_lv_pmos w=2.4u l=10u
-xo5 vcf od vdd vdd sg13_lv_pmos w=2.4u l=10u
+xo2 od vcm os vss sg13_lv_nmos w=1u l=6u  $ as int1
+xo3 os vbns vss vss sg13_lv_nmos w=2u l=2u  $ as int1: one transconductor size serves both loops
+xo4 od od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ as int1
+xo5 vcf od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ as int1
 xch vcf vss cap_cmim w=11.5u l=11.5u  $ ch = 0.2 pf, with 1.6 pf of the inverters' refresh caps in phi2
 xm13 vcf vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the hold cap to vcm during reset
 
