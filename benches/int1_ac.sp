@@ -1,5 +1,5 @@
 first integrator, inverter loops broken at their inputs, static phases
-.param p1=1 xo=0
+.param p1=1
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrefp vrefp 0 {vdd}
@@ -44,13 +44,13 @@ xint2 x1p x1n x2p x2n phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
 
 * dc paths for the floating nodes of an ac operating point; 10 mohm holds them against switch leakage; the gate ones follow the virtual ground, so they carry no ac
-* gates follow the virtual ground as the refreshed gate caps do, about vcf (the trip point follows vcf); xo offsets each output from its trip point
+* gates follow the virtual ground as the refreshed gate caps do, about vcf (the trip point follows vcf)
 efnp fnp 0 vol='v(gip)+v(vgnr)-v(vcf)'
 efpp fpp 0 vol='v(gip)+v(vgpr)-v(vcf)'
 efnn fnn 0 vol='v(gin)+v(vgnr)-v(vcf)'
 efpn fpn 0 vol='v(gin)+v(vgpr)-v(vcf)'
-efop fop 0 vol='v(x1p)-xo'
-efon fon 0 vol='v(x1n)+xo'
+efop fop 0 vol='v(x1p)'
+efon fon 0 vol='v(x1n)'
 rf1 xip.gn fnp 10meg
 rf2 xip.gp fpp 10meg
 rf3 xin.gn fnn 10meg
@@ -75,7 +75,6 @@ rf16 xint2.xnet.tn vcm2 10meg
 .control
 set num_threads=1
 let pm = vector(4)
-let gain = vector(6)
 let k = 0
 foreach phase 1 0
   alterparam p1=$phase
@@ -161,31 +160,8 @@ foreach phase 1 0
   end
   let k = k + 2
 end
-alterparam p1=1
-let k = 0
-foreach offset 0 0.2 -0.2
-  alterparam xo=$offset
-  reset
-  ac lin 1 100 100
-  let gain[k] = db(v(x1p)/v(gip))
-  let gain[k+1] = db(v(x1n)/v(gin))
-  let k = k + 2
-end
 let pm_deg = vecmin(pm)
-let inv_gain_db = gain[0]
-if gain[1] < inv_gain_db
-  let inv_gain_db = gain[1]
-end
-let inv_gain_hi_db = gain[2]
-let k = 3
-while k < 6
-  if gain[k] < inv_gain_hi_db
-    let inv_gain_hi_db = gain[k]
-  end
-  let k = k + 1
-end
 print pm
-print gain
-print pm_deg inv_gain_db inv_gain_hi_db
+print pm_deg
 .endc
 .end

@@ -6,7 +6,7 @@ from spice import main
 
 # bench: (decks, {printed figure: figure of the decks})
 BENCHES = {
-    "gain": (["int1_ac"], {"inv_gain_db": "inv_gain_db", "inv_gain_hi_db": "inv_gain_hi_db"}),
+    "gain": (["int1_gain"], {"inv_gain_db": "inv_gain_db", "inv_gain_hi_db": "inv_gain_hi_db"}),
     "settle": (["settle"], {name: name for name in ("t_settle_ns", "t_settle_1fs_ns", "step_fs", "sign_ok")}),
     "stab1": (["int1_ac", "cm"], {"pm_deg": "pm_deg", "cm_settle_cycles": "cm1_settle_cycles", "kc": "cm1_kc",
                                   "kq": "cm1_kq", "cm_leak_mv": "cm1_leak_mv"}),

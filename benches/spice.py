@@ -37,6 +37,38 @@ class Hung(SimulationError):
 HUNG_SECONDS = 300
 
 
+def subcircuits(text):
+    """Subcircuit name: its body, for each .subckt in a netlist."""
+    return {match[1].lower(): match[2] for match in
+            re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", text)}
+
+
+def schematics_for(body, defined):
+    """Include lines for the blocks that the body instantiates and the netlist does not hold: a
+    configuration that lists one block alone leaves its neighbours to the bench, as schematics."""
+    joined = re.sub(r"\n\+", " ", body)
+    used = {line.split()[-1].lower() for line in joined.split("\n")
+            if re.match(r"(?i)x\S*\s", line) and "=" not in line.split()[-1]}
+    return [f".include {ROOT / 'circuits' / (cell + '.sp')}" for cell in sorted(used - set(defined))
+            if (ROOT / "circuits" / f"{cell}.sp").exists()]
+
+
+def inner_nets(body, cells):
+    """Nets inside int1 written X.a<.>b: X.a.b on the schematic, X.a_b on the flat extraction, which keeps
+    the schematic's net names with '_' for the hierarchy. A net that the extraction lacks is an error,
+    since ngspice would make it a new, unconnected node."""
+    int1 = cells.get("int1", "")
+    flat = not re.search(r"(?im)^x\S*\s.*\b(inv|int1_net)\s*$", int1)
+    if not flat:
+        return body.replace("<.>", ".")
+    nets = set(re.findall(r"[^\s()=]+", int1.lower()))
+    for whole, inner in re.findall(r"(\S*\.(\w+<\.>\w+))", body):
+        net = inner.replace("<.>", "_").lower()
+        if net not in nets:
+            raise SimulationError(f"net {net} is not in the extracted int1 ({whole})")
+    return body.replace("<.>", "_")
+
+
 def deck(name, body, temp=None, vdd=None, params=None):
     """A runnable deck: header, optional temperature and supply overrides, cells, parameters and body."""
     lines = [f"{name}", f".include {HEADER}"]
@@ -45,8 +77,10 @@ def deck(name, body, temp=None, vdd=None, params=None):
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     lines.append(f".include {NETLIST}")
+    cells = subcircuits(Path(NETLIST).read_text(errors="replace"))
+    lines += schematics_for(body, cells)
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
-    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body)
+    body = inner_nets(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body), cells)
     lines += [line for line in body.split("\n")[1:] if line.strip().lower() != ".end"]
     return "\n".join(lines + [".end", ""])
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from spice import schematics_for, subcircuits  # noqa: E402
 from watdsm.trim import IQ_TARGET, TrimError, trim  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -41,7 +42,9 @@ rref vdd refp 1k
 rhi vddi hi 1k
 rlo 0 lo 1k
 xi inp inn refp outp outn lo hi lo hi hi lo hi lo lo hi lo hi hi lo
-+ vgnr vgpr vbns vbps vbnc vbpc vcm vddi 0 int1
++ vgnr vgpr vbns vbps vbnc vbpc vcm vddi 0 vgp vgn vcf int1_net
+xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc lo hi hi lo hi lo vddi 0 inv
+xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc lo hi hi lo hi lo vddi 0 inv
 """
 
 
@@ -57,6 +60,7 @@ def simulate(name, temp, vdd, code, body, control):
         f".temp {temp}",
         f".param vdd={vdd}",
         f".include {NETLIST}",
+        *schematics_for(body, subcircuits(Path(NETLIST).read_text(errors="replace"))),
         "vdd vdd 0 {vdd}",
         BIAS.format(vim="{vdd/2}", **bits),
         body,
@@ -90,8 +94,10 @@ class Tester:
         return values.get("imon")
 
 
-# each inverter's own stack current: int1's supply also feeds its common-mode transconductor
-STACKS = {"iq_p": "xi.xip", "iq_n": "xi.xin"}
+# each inverter's own stack current: int1's supply also feeds its common-mode transconductor. int1 is
+# built here from its schematic parts, int1_net and two inverters, because the flat extraction renumbers
+# the devices; a capacitance-only extraction adds no dc path, so the currents are the drawn int1's
+STACKS = {"iq_p": "xip", "iq_n": "xin"}
 
 
 def quiescent(name, temp, vdd, code, sweep=False):
