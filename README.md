@@ -52,6 +52,18 @@ code at the corner. The common-mode loops meet their rows, but at ff_hot they re
 0.49 (int2) of the error a cycle, under the 0.5 aimed at. A whole-modulator run takes about
 10 CPU-minutes (`doc/notes/sim-dcmean-cpu.md`); `doc/verification.rst` has what CI simulates.
 
+## Departure from the specification
+
+The specification has the common-mode loop return the output common mode "through the starving
+current". Built that way, with the CMFB's hold capacitor on the NMOS starving gate, 100 mV of
+common-mode charge on Ci1 drove that gate from 0.35 V to the rail while the trip point moved only
+8.5 mV, and the output common mode stayed 93 mV high for 40 cycles (the cm deck at tt, trim code 8, on
+the first common-mode circuit, `doc/notes/int1-cm-integrating-paths.md`). A starving device near triode
+leaves the input device to set the current, so the trip point has about 10 mV of range that way, far
+less than a charge error needs. The CMFB therefore acts on vcf, the reference against which the
+inverters' floating batteries are refreshed, and each trip point follows vcf over its whole range. The
+locked common-mode rows (int1_cm_stability, int2_cm_stability) are judged on this circuit.
+
 ## Set-up and use
 
 Two commands do everything on a fresh machine of this kind (Debian with ngspice, Icarus Verilog,
