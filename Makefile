@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 BENCH ?= dcmean
 
-.PHONY: main bench mismatch test check ci rtl setup clean
+.PHONY: main bench mismatch power-schematic test check ci rtl setup clean
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -19,6 +19,10 @@ bench: setup rtl
 # the six mismatch samples of dcmean at typical
 mismatch: setup rtl
 	signoff sim signoff/watdsm.toml dcmean --corner tt --at dc_fs=0.0
+
+# the three dc means and the power at tt with every block on its schematic, the drawn int1 too
+power-schematic: setup rtl
+	signoff sim signoff/watdsm.toml dcmean --corner tt --samples 0 --schematic
 
 test: setup
 	$(PY) -m pytest -q tests
