@@ -51,6 +51,11 @@ xw3 outp vss cparasitic c=40f  $ assumed: 5% bottom plate of ci2 plus wire to th
 xw4 outn vss cparasitic c=40f
 xw5 vgp vss cparasitic c=5f  $ assumed: top-plate fringe and wire
 xw6 vgn vss cparasitic c=5f
+* the inverters' own loads, which inv no longer carries; their 3 to 4 ff on the gates have no net here
+xw7 vgp vss cparasitic c=15f  $ assumed: 5% bottom-plate parasitic of ccn and ccp plus wire
+xw8 vgn vss cparasitic c=15f
+xw9 outp vss cparasitic c=5f  $ assumed: drain wiring of the two cascodes
+xw10 outn vss cparasitic c=5f
 .ends
 
 .subckt int2 inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db

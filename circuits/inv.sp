@@ -26,10 +26,4 @@ xs8 rp2 in phb phbb vdd vss tgate wn=0.5u wp=1u
 xs9 gn vgnr rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ reset presets the gate caps to the replica's bias about vcm
 xs10 gp vgpr rst rstb vdd vss tgate wn=0.3u wp=0.6u
 xs11 in vcm rst rstb vdd vss tgate wn=1u wp=2u  $ carries the small imbalance of a preset inverter; mid-rail tgates are weak at ss_cold
-
-* wire and plate loads
-xw1 gn vss cparasitic c=3f  $ assumed: gate wire and mim top-plate fringe
-xw2 gp vss cparasitic c=4f  $ assumed: gate wire and mim top-plate fringe
-xw3 in vss cparasitic c=15f  $ assumed: 5% bottom-plate parasitic of ccn and ccp plus wire
-xw4 out vss cparasitic c=5f  $ assumed: drain wiring of the two cascodes
 .ends
