@@ -4,9 +4,10 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
+PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dcmean
 
-.PHONY: main bench mismatch test check ci rtl setup clean
+.PHONY: main bench mismatch test check ci rtl layout setup clean
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -24,7 +25,7 @@ test: setup
 	$(PY) -m pytest -q tests
 
 # what ci runs: tests, then sign-off whole, then the open items
-check: test rtl
+check: test rtl layout
 	@start=$$(date +%s); status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -38,6 +39,12 @@ ci:
 	bash .ci/run
 
 rtl: build/rtl/dsm_ctrl.vvp
+
+# the first integrator's layout, drawn from the kit's pcells
+layout: build/gds/int1.gds
+
+build/gds/int1.gds: layout/int1.py circuits/int1_net.sp circuits/inv.sp
+	$(PYTHON_EXE) layout/int1.py
 
 build/rtl/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
 	mkdir -p build/rtl

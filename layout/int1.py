@@ -1,0 +1,587 @@
+import os
+import re
+import sys
+
+K = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path += [K + "/python", K + "/python/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  registers library SG13_dev
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build/gds/int1.gds")
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+          "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+          "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0), "nwell": (31, 0)}
+PIN = {"m3": (30, 2), "tm1": (126, 2)}
+TEXT = {"m3": (30, 25), "tm1": (126, 25)}
+
+ly = db.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("int1")
+L = {name: ly.layer(*gds) for name, gds in LAYERS.items()}
+wires = []  # (layer, box, net) of every shape drawn here, for the short check at the end
+
+
+# plate order of every mim, read from the schematic (first node = top plate)
+def plates(path, subckt):
+    text = open(os.path.join(ROOT, path)).read()
+    body = re.search(rf"(?ms)^\.subckt {subckt}\b.*?^\.ends", text).group(0)
+    caps = {}
+    for line in body.splitlines():
+        f = line.split("$")[0].split()
+        if len(f) > 3 and f[3] == "cap_cmim":
+            size = dict(p.split("=") for p in f[4:])
+            caps[f[0]] = (f[1], f[2], float(size["w"].rstrip("u")), float(size["l"].rstrip("u")))
+    return caps
+
+
+NET = plates("circuits/int1_net.sp", "int1_net")
+INV = plates("circuits/inv.sp", "inv")
+
+
+# the p half is drawn at x < 0; the n half is the same drawing mirrored, with its own net names
+SIDE = ["p"]
+
+
+def n(name):
+    k = SIDE[0]
+    if name.startswith("~"):  # a net inside this side's inverter
+        return f"xi{k}.{name[1:]}"
+    if name in ("vg", "out", "t", "b", "q", "rf", "in"):
+        return name + k
+    if name == "dac_pgate":
+        return "dacpb" if k == "p" else "dacnb"
+    if name == "dac_ngate":
+        return "dacn" if k == "p" else "dacp"
+    return name
+
+
+MIRROR = [1]  # -1 while the n half is drawn
+
+
+def box(layer, x1, y1, x2, y2, net=None):
+    x1, x2 = x1 * MIRROR[0], x2 * MIRROR[0]
+    b = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    top.shapes(L[layer]).insert(b)
+    if net is not None:
+        wires.append((layer, b, net))
+    return b
+
+
+def cut(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, params, x, y):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    if cell is None or cell.bbox().empty():
+        raise SystemExit(f"pcell {name} {params} is empty")
+    t = db.DTrans(db.DTrans.M90 if MIRROR[0] < 0 else db.DTrans.R0, db.DVector(x * MIRROR[0], y))
+    top.insert(db.DCellInstArray(cell.cell_index(), t))
+    return cell
+
+
+# vias: metal pads sized for the via rules (v1..v4 0.19, tv1 0.42, tv2 0.9)
+def via12(x, y, net):
+    cut("via1", x, y, 0.19)
+    box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15, net)
+    box("m2", x - 0.1, y - 0.145, x + 0.1, y + 0.145, net)
+
+
+def via23(x, y, net):
+    cut("via2", x, y, 0.19)
+    box("m2", x - 0.1, y - 0.15, x + 0.1, y + 0.15, net)
+    box("m3", x - 0.15, y - 0.15, x + 0.15, y + 0.15, net)
+
+
+def via34(x, y, net):
+    cut("via3", x, y, 0.19)
+    box("m3", x - 0.15, y - 0.15, x + 0.15, y + 0.15, net)
+    box("m4", x - 0.15, y - 0.15, x + 0.15, y + 0.15, net)
+
+
+def via45(x, y, net):
+    cut("via4", x, y, 0.19)
+    box("m4", x - 0.15, y - 0.15, x + 0.15, y + 0.15, net)
+    box("m5", x - 0.15, y - 0.15, x + 0.15, y + 0.15, net)
+
+
+def via5t(x, y, net):  # metal5 island up to topmetal1
+    cut("tv1", x, y, 0.42)
+    box("m5", x - 0.31, y - 0.31, x + 0.31, y + 0.31, net)
+    box("tm1", x - 0.9, y - 0.9, x + 0.9, y + 0.9, net)
+
+
+def viatt(x, y, net):  # topmetal1 to topmetal2
+    cut("tv2", x, y, 0.9)
+    box("tm1", x - 1.0, y - 1.0, x + 1.0, y + 1.0, net)
+    box("tm2", x - 1.0, y - 1.0, x + 1.0, y + 1.0, net)
+
+
+def vline(layer, x, y1, y2, w, net):
+    return box(layer, x - w / 2, y1, x + w / 2, y2, net)
+
+
+def hline(layer, y, x1, x2, w, net):
+    return box(layer, x1, y - w / 2, x2, y + w / 2, net)
+
+
+# transistor strip
+# nmos row below a channel of metal3 tracks, pmos row above: every pin goes straight to its net's
+# track on metal2, every capacitor plate comes down to its track on metal4
+TRACKS = 35
+Y_N = 10.0  # nmos active top
+Y_C = Y_N + 1.0  # channel bottom
+Y_P = Y_C + 0.6 * TRACKS + 1.0  # pmos active bottom
+stubs = []  # (net, x, y of the pin, row)
+trunks = []  # (net, x, y of the top)
+
+
+def mos(kind, x0, w, l, ng, d, g, s):
+    """one device with its active's left edge at x0; source and drain strips alternate from the left"""
+    act = 0.30 + ng * (l + 0.38)
+    pitch = l + 0.38
+    lower = kind == "nmos"
+    pcell(kind, {"w": f"{w * ng:g}u", "l": f"{l:g}u", "ng": str(ng)}, x0, Y_N - w if lower else Y_P)
+    for k in range(ng + 1):
+        xs = x0 + 0.15 + k * pitch
+        net = n(s if k % 2 == 0 else d)
+        y = Y_N + 0.35 if lower else Y_P - 0.35
+        box("m1", xs - 0.15, y + 0.15 if lower else y - 0.15, xs + 0.15, Y_N - 0.3 if lower else Y_P + 0.3)
+        via12(xs, y, net)
+        stubs.append((net, xs * MIRROR[0], y, "n" if lower else "p"))
+    # gate bar on the far side, its contact left of the device
+    yb = Y_N - w - 0.5 if lower else Y_P + w + 0.5
+    for k in range(ng):
+        gx = x0 + 0.34 + k * pitch
+        box("poly", gx, yb, gx + l, Y_N - w if lower else Y_P + w)
+    xg = x0 - 0.45
+    box("poly", xg - 0.15, yb - 0.15, x0 + 0.34 + (ng - 1) * pitch + l, yb + 0.15)
+    cut("cont", xg, yb, 0.16)
+    via12(xg, yb, n(g))
+    stubs.append((n(g), xg * MIRROR[0], yb, "n" if lower else "p"))
+    return act
+
+
+def tgate(x0, a, b, en, enb, wn, wp):
+    mos("nmos", x0, wn, 0.13, 1, a, en, b)
+    mos("pmos", x0, wp, 0.13, 1, a, enb, b)
+    return 0.81
+
+
+def tap(x0):
+    """substrate tie below and well tie above, in one slot"""
+    pcell("ptap1", {"w": "1u", "l": "1u"}, x0, Y_N - 1.6)
+    via12(x0 + 0.5, Y_N - 1.1, "vss")
+    stubs.append(("vss", (x0 + 0.5) * MIRROR[0], Y_N - 1.1, "n"))
+    pcell("ntap1", {"w": "1u", "l": "1u"}, x0, Y_P + 0.6)
+    via12(x0 + 0.5, Y_P + 1.1, "vdd")
+    stubs.append(("vdd", (x0 + 0.5) * MIRROR[0], Y_P + 1.1, "p"))
+    return 1.0
+
+
+# slots of the p half from the cell's left edge toward the axis; each entry draws at x0
+TG = "tg"
+HALF = [
+    # inverter stack: starve, input and cascode devices, each nmos under its pmos
+    ("tap",),
+    ("stack", ("pmos", 8, 0.5, 3, "~vrp", "vbps", "vdd"), ("nmos", 8, 0.5, 1, "~vrn", "vbns", "vss")),  # xps, xns
+    ("stack", ("pmos", 8, 0.5, 3, "~np", "~gp", "~vrp"), ("nmos", 8, 0.5, 1, "~nn", "~gn", "~vrn")),  # xpi, xni
+    ("stack", ("pmos", 8, 0.3, 3, "out", "vbpc", "~np"), ("nmos", 8, 0.3, 1, "out", "vbnc", "~nn")),  # xpc, xnc
+    ("tap",),
+    # the inverter's floating-battery switches, beside its refresh and coupling caps
+    (TG, "~gn", "vgnr", "rst", "rstb", 0.3, 0.6),  # s9
+    (TG, "~gp", "vgpr", "rst", "rstb", 0.3, 0.6),  # s10
+    (TG, "~rn1", "vgnr", "phi2", "phi2b", 0.3, 0.6),  # s1
+    (TG, "~rn1", "~gn", "phi1", "phi1b", 0.3, 0.6),  # s3
+    (TG, "~rn2", "vcf", "phi2", "phi2b", 0.3, 0.6),  # s2
+    (TG, "~rn2", "vg", "phi1", "phi1b", 0.3, 0.6),  # s4
+    (TG, "~rp1", "vgpr", "phi2", "phi2b", 0.5, 1),  # s5
+    (TG, "~rp1", "~gp", "phi1", "phi1b", 0.5, 1),  # s7
+    (TG, "~rp2", "vcf", "phi2", "phi2b", 0.5, 1),  # s6
+    (TG, "~rp2", "vg", "phi1", "phi1b", 0.5, 1),  # s8
+    (TG, "vg", "vcf", "rst", "rstb", 1, 2),  # s11
+    ("tap",),
+    # virtual-ground and sampling switches under the drops from the array
+    (TG, "vg", "out", "rst", "rstb", 1, 2),  # xr1
+    (TG, "q", "vg", "phi2", "phi2b", 0.5, 1),  # xq3
+    (TG, "b", "vg", "phi2", "phi2b", 4, 8),  # xs4
+    (TG, "t", "in", "phi1d", "phi1db", 4, 8),  # xs1
+    ("dac",),  # xd1 over xd2
+    (TG, "q", "vcm", "phi1", "phi1b", 0.5, 1),  # xq1
+    ("tap",),
+    # cmfb refresh switches, under the sense caps
+    (TG, "rf", "out", "phi2", "phi2b", 0.3, 0.6),  # xm7
+    (TG, "rf", "m", "phi1", "phi1b", 0.3, 0.6),  # xm5
+]
+X_LEFT = -80.0
+
+
+def draw_half():
+    x = X_LEFT
+    for slot in HALF:
+        kind = slot[0]
+        x0 = x + 0.6
+        if kind == "tap":
+            act = tap(x0)
+        elif kind == TG:
+            act = tgate(x0, *slot[1:])
+        elif kind == "stack":
+            act = mos(slot[1][0], x0, *slot[1][1:])
+            mos(slot[2][0], x0 + 0.6, *slot[2][1:])
+        elif kind == "dac":
+            act = mos("nmos", x0, 1, 0.13, 1, "vss", "dac_ngate", "t")
+            mos("pmos", x0, 2, 0.13, 1, "refp", "dac_pgate", "t")
+        else:
+            act = mos(kind, x0, *slot[1:])
+        x = x0 + act + 0.6
+    return x
+
+
+# capacitors
+def cap(spec, nets, xl, yb, xt, xb):
+    """one mim with its lower left corner at (xl, yb); its top plate comes down through a topmetal1 tab at
+    xt, its bottom plate through a via in the metal5 rim at xb; both go on down to the channel on metal4"""
+    top_net, bottom_net, w, l = spec
+    pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, xl, yb)
+    t, b = nets(top_net), nets(bottom_net)
+    box("tm1", xt - 0.9, yb - 2.45, xt + 0.9, yb + min(1.5, l - 0.54), t)  # the pcell's plate starts 0.54 in
+    via5t(xt, yb - 1.55, t)
+    via45(xt, yb - 1.55, t)
+    via45(xb, yb - 0.3, b)
+    trunks.append((t, xt * MIRROR[0], yb - 1.55))
+    trunks.append((b, xb * MIRROR[0], yb - 0.3))
+
+
+def inverter_net(name):
+    return n("vg") if name == "in" else n("~" + name)
+
+
+Y_CAP = Y_P + 13.0  # bottom edge of the capacitors above the strip
+
+
+def draw_half_caps():
+    # floating batteries left of the array, widest on top, so that each one's pins pass beside those below
+    cap(INV["xccn"], inverter_net, -80.6, Y_CAP, -79.0, -76.0)
+    cap(INV["xcrn"], inverter_net, -80.6, Y_CAP + 13.2, -70.6, -68.8)
+    cap(INV["xccp"], inverter_net, -80.6, Y_CAP + 29.8, -67.85, -66.0)
+    cap(INV["xcrp"], inverter_net, -80.6, Y_CAP + 49.0, -63.8, -60.9)
+    # common-mode drain and sense caps as mirrored pairs beside the hold cap on the axis
+    p = SIDE[0] == "p"
+    same = str
+    cap(NET["xcqp" if p else "xcqn"], same, -27.0, Y_CAP, -25.55, -20.4)
+    cap(NET["xm1" if p else "xm2"], same, -18.0, Y_CAP, -16.2, -14.1)
+    cap(NET["xm3" if p else "xm4"], same, -11.75, Y_CAP, -10.45, -8.85)
+
+
+# the cs1/ci1 array
+# 6 x 6 units in a ring of dummies. The upper three rows hold ci1p in even columns and ci1n in odd ones,
+# the lower three the reverse, so every capacitor's centroid is the array's centre; the four cs1 units
+# sit at the ends of the two middle rows, point-symmetric. Each column's upper units share their plates
+# and leave upward, its lower units leave downward, so no net's wiring passes over another capacitor.
+PITCH = 11.8  # 10 um units: topmetal1 1.8 apart, metal5 0.6 apart
+Y_A = Y_CAP + 76.9  # array centre
+CS_AT = {(0, 2): "p", (5, 3): "p", (5, 2): "n", (0, 3): "n"}
+LANE = {"T1": Y_A + 49.6, "T2": Y_A + 53.6, "L1": Y_CAP + 27.0, "L2": Y_CAP + 23.0, "L3": Y_CAP + 19.0,
+        "L4": Y_CAP + 15.0}
+
+
+def cx(i):
+    return (i - 3.5) * PITCH
+
+
+def cy(j):
+    return Y_A + (3.5 - j) * PITCH
+
+
+def core(c, r):
+    """capacitor at core column c, row r (row 0 on top): 'ci'/'cs' and side"""
+    if (c, r) in CS_AT:
+        return "cs", CS_AT[(c, r)]
+    even = c % 2 == 0
+    return "ci", ("p" if even else "n") if r <= 2 else ("n" if even else "p")
+
+
+def plate_rect(i, j1, j2, rim, layer, net):
+    box(layer, cx(i) - rim, cy(j2) - rim, cx(i) + rim, cy(j1) + rim, net)
+
+
+def draw_array():
+    for i in range(8):
+        for j in range(8):
+            pcell("cmim", {"w": "10u", "l": "10u"}, cx(i) - 5, cy(j) - 5)
+    # dummy ring: both plates on vss, plates joined around the ring and to each other between units
+    for layer, rim in (("m5", 5.6), ("tm1", 5.04)):
+        box(layer, cx(0) - rim, cy(7) - rim, cx(7) + rim, cy(7) + rim, "vss")
+        box(layer, cx(0) - rim, cy(0) - rim, cx(7) + rim, cy(0) + rim, "vss")
+        box(layer, cx(0) - rim, cy(7) - rim, cx(0) + rim, cy(0) + rim, "vss")
+        box(layer, cx(7) - rim, cy(7) - rim, cx(7) + rim, cy(0) + rim, "vss")
+    for k in range(7):
+        g = (k - 3) * PITCH
+        for x, y in ((g, cy(0)), (g, cy(7)), (cx(0), Y_A + g), (cx(7), Y_A + g)):
+            cut("tv1", x, y, 0.42)
+    for x in (-3 * PITCH, 3 * PITCH):
+        via45(x, cy(7), "vss")
+        trunks.append(("vss", x, cy(7)))
+
+    # ci1 groups: plates joined down each half column, leaving through the dummy row on topmetal2 and metal4
+    for c in range(6):
+        i = c + 1
+        for rows, up in (((0, 1, 2), True), ((3, 4, 5), False)):
+            rows = [r for r in rows if core(c, r)[0] == "ci"]
+            side = core(c, rows[0])[1]
+            top_net, bottom_net = NET[f"xci{side}1"][:2]
+            plate_rect(i, rows[0] + 1, rows[-1] + 1, 5.6, "m5", bottom_net)
+            plate_rect(i, rows[0] + 1, rows[-1] + 1, 5.04, "tm1", top_net)
+            s = -1 if side == "p" else 1
+            gap = (cy(rows[0] + 1) + cy(rows[0] + 2)) / 2 if up else (cy(rows[-1]) + cy(rows[-1] + 1)) / 2
+            lane = LANE[("T1" if up else "L1") if side == "p" else ("T2" if up else "L2")]
+            xt, xb = cx(i) + 2.5 * s, cx(i) - 2.5 * s
+            viatt(xt, gap, top_net)
+            vline("tm2", xt, gap, lane, 2.0, top_net)
+            viatt(xt, lane, top_net)
+            via45(xb, gap, bottom_net)
+            vline("m4", xb, gap, lane, 0.3, bottom_net)
+            via34(xb, lane, bottom_net)
+
+    # cs1 units: out sideways over the dummy column to the lines beside the array
+    for (c, r), side in CS_AT.items():
+        i, j = c + 1, r + 1
+        top_net, bottom_net = NET[f"xcs{side}1"][:2]
+        s = -1 if c == 0 else 1  # which edge
+        line = SIDE_LINE[(c, r)]
+        xt = cx(i) + (2.5 if side == "n" else -2.5)
+        viatt(xt, cy(j), top_net)
+        hline("tm2", cy(j), xt, line, 2.0, top_net)
+        yb = cy(j) + (2.5 if r == 2 else -2.5)
+        via45(cx(i) + 5.3 * s, yb, bottom_net)
+        hline("m4", yb, cx(i) + 5.3 * s, line, 0.3, bottom_net)
+        lane = LANE["L3" if side == "p" else "L4"]
+        vline("tm2", line, lane, cy(j) + 1.0, 2.0, top_net)
+        viatt(line, lane, top_net)
+        vline("m4", line, lane, yb + 0.15, 0.3, bottom_net)
+        via34(line, lane, bottom_net)
+
+
+# lines beside the array: the cs1 unit of the upper middle row outside, the lower one inside
+SIDE_LINE = {(0, 2): -53.5, (0, 3): -49.5, (5, 2): 53.5, (5, 3): 49.5}
+V_LINE = 57.5
+
+
+def draw_lanes():
+    # virtual grounds and outputs from the top lanes down the outer lines to the bottom lanes
+    for side, s, top, bottom in (("p", -1, "T1", "L1"), ("n", 1, "T2", "L2")):
+        vg, out = NET[f"xci{side}1"][:2]
+        x = V_LINE * s
+        for lane in (top, bottom):
+            viatt(x, LANE[lane], vg)
+            via34(x, LANE[lane], out)
+        vline("tm2", x, LANE[bottom], LANE[top], 2.0, vg)
+        vline("m4", x, LANE[bottom], LANE[top], 0.3, out)
+    # each lane spans from its outer line to the farthest stripe it collects
+    spans = {
+        "T1": (-V_LINE, cx(5) - 2.5, cx(5) + 2.5, "p"),
+        "T2": (cx(2) + 2.5, V_LINE, cx(2) - 2.5, "n"),
+        "L1": (-V_LINE, cx(6) - 2.5, cx(6) + 2.5, "p"),
+        "L2": (cx(1) + 2.5, V_LINE, cx(1) - 2.5, "n"),
+    }
+    for lane, (a, b, m4_end, side) in spans.items():
+        vg, out = NET[f"xci{side}1"][:2]
+        y = LANE[lane]
+        hline("tm1", y, min(a, b) - 1.0, max(a, b) + 1.0, 2.0, vg)
+        lo, hi = (a, max(b, m4_end)) if side == "p" else (min(a, m4_end), b)
+        hline("m3", y, lo - 0.3, hi + 0.3, 0.4, out)
+    # the cs1 cross lanes join each side's two units
+    for lane, side, a, b in (("L3", "p", SIDE_LINE[(0, 2)], SIDE_LINE[(5, 3)]),
+                             ("L4", "n", SIDE_LINE[(0, 3)], SIDE_LINE[(5, 2)])):
+        top_net, bottom_net = NET[f"xcs{side}1"][:2]
+        hline("tm1", LANE[lane], a - 1.0, b + 1.0, 2.0, top_net)
+        hline("m3", LANE[lane], a - 0.3, b + 0.3, 0.4, bottom_net)
+    # drops to the channel beside the switches they feed
+    for s, side, lane_vg, lane_cs in ((-1, "p", "L1", "L3"), (1, "n", "L2", "L4")):
+        vg, out = NET[f"xci{side}1"][:2]
+        b, t = NET[f"xcs{side}1"][:2]
+        for net, x, lane, top_metal in ((vg, 44.0, lane_vg, True), (out, 45.5, lane_vg, False),
+                                        (b, 41.0, lane_cs, True), (t, 42.5, lane_cs, False)):
+            x *= s
+            y = LANE[lane]
+            if top_metal:
+                via5t(x, y, net)
+                via45(x, y, net)
+            else:
+                via34(x, y, net)
+            trunks.append((net, x, y))
+
+
+# axis
+def draw_axis():
+    # the transconductor's mirror pmos outside, its input pair and tail below them; the refresh and
+    # reset switches, the bottom-plate short and two ties between
+    mos("pmos", -20.5, 2.4, 10, 1, "od", "od", "vdd")  # xo4
+    mos("nmos", -20.9, 2, 2, 1, "os", "vbns", "vss")  # xo3
+    mos("nmos", -17.4, 1, 6, 1, "vcf", "m", "os")  # xo1
+    tgate(-8.0, "m", "vcm", "rst", "rstb", 0.3, 0.6)  # xm9
+    tap(-5.5)
+    tgate(-0.405, "bp", "bn", "phi1", "phi1b", 4, 8)  # xs3
+    MIRROR[0] = -1
+    mos("pmos", -20.5, 2.4, 10, 1, "vcf", "od", "vdd")  # xo5
+    mos("nmos", -17.4, 1, 6, 1, "od", "vcm", "os")  # xo2
+    tgate(-8.0, "vcf", "vcm", "rst", "rstb", 0.3, 0.6)  # xm13
+    tap(-5.5)
+    MIRROR[0] = 1
+    cap(NET["xch"], str, -5.75, Y_CAP, -4.3, 5.0)
+
+
+# channel
+LOWER = ["phi1", "phi2", "phi1d", "rst", "dacn", "dacp"]  # nmos gates, nearest the nmos row
+UPPER = ["dacnb", "dacpb", "rstb", "phi1db", "phi2b", "phi1b"]  # pmos gates, nearest the pmos row
+PORTS = ("inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db "
+         "rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss").split()
+X_EDGE = 81.2
+
+
+def track_y(k):
+    return Y_C + 0.3 + 0.6 * k
+
+
+PAIRS = {"vgp": "vgn", "outp": "outn", "tp": "tn", "bp": "bn", "qp": "qn", "rfp": "rfn", "inp": "inn"}
+
+
+def assign_tracks():
+    """a fixed track for each net: gate clocks at the channel's edges, supplies next to them, the rest
+    packed between, those reached only from the nmos row lowest; a p net and its mirror share a track"""
+    spans = {}
+    for net, x, *_ in stubs + trunks:
+        a, b = spans.get(net, (x, x))
+        spans[net] = (min(a, x), max(b, x))
+    for net in PORTS:
+        if net in spans:
+            a, b = spans[net]
+            spans[net] = (a, X_EDGE) if net in ("inn", "outn") else (-X_EDGE, b)
+    track = {net: k for k, net in enumerate(LOWER)}
+    track["vss"] = len(LOWER)
+    reach = {}
+    for net, x, y, row in stubs:
+        reach.setdefault(net, set()).add(row)
+
+    def band(net):
+        r = reach.get(net, set())
+        return 0 if r == {"n"} else 2 if r == {"p"} else 1
+
+    def partner(net):
+        m = PAIRS.get(net) or ("xin." + net[4:] if net.startswith("xip.") else None)
+        if m in spans:
+            (a, b), (a2, b2) = spans[net], spans[m]
+            if b + 1.0 < a2 or b2 + 1.0 < a:
+                return m
+        return None
+
+    rows = {}
+    first = len(LOWER) + 1
+    analog = [m for m in spans if m not in track and m not in UPPER and m != "vdd"]
+    floor = {0: 0}
+    for net in sorted(analog, key=lambda m: (band(m), spans[m][0])):
+        if net in track:
+            continue
+        if band(net) not in floor:
+            floor[band(net)] = len(rows)
+        group = [net] + ([partner(net)] if partner(net) and partner(net) not in track else [])
+        k = floor[band(net)]
+        while any(not (b + 1.0 < a2 or b2 + 1.0 < a) for a, b in (spans[g] for g in group)
+                  for a2, b2 in rows.get(k, [])):
+            k += 1
+        for g in group:
+            rows.setdefault(k, []).append(spans[g])
+            track[g] = first + k
+    track["vdd"] = first + len(rows)
+    for k, net in enumerate(UPPER):
+        track[net] = track["vdd"] + 1 + k
+    if max(track.values()) >= TRACKS:
+        raise SystemExit(f"the channel needs {max(track.values()) + 1} tracks, it has {TRACKS}")
+    return track, spans
+
+
+def draw_channel(track, spans):
+    for net, (a, b) in spans.items():
+        y = track_y(track[net])
+        hline("m3", y, a - 0.3, b + 0.3, 0.3, net)
+    for net, x, y, row in stubs:
+        yt = track_y(track[net])
+        vline("m2", x, min(y, yt) - 0.145, max(y, yt) + 0.145, 0.2, net)
+        via23(x, yt, net)
+    for net, x, y in trunks:
+        yt = track_y(track[net])
+        vline("m4", x, yt - 0.15, y + 0.15, 0.3, net)
+        via34(x, yt, net)
+
+
+# ports and checks
+SPACE = {"m1": 0.18, "m2": 0.21, "m3": 0.21, "m4": 0.21, "m5": 0.21, "tm1": 1.64, "tm2": 2.0}
+
+
+def label(layer, x, y, text, pin=None):
+    if pin is not None:
+        top.shapes(ly.layer(*PIN[layer])).insert(pin)
+    top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def draw_ports(track):
+    for net in PORTS:
+        if net in track:
+            y = track_y(track[net])
+            x = X_EDGE if net in ("inn", "outn") else -X_EDGE
+            pin = db.DBox(min(x, x - 1.0 * (x / X_EDGE)), y - 0.15, max(x, x - 1.0 * (x / X_EDGE)), y + 0.15)
+            label("m3", pin.center().x, y, net, pin)
+        else:  # ports with nothing inside: a stub of metal at the left edge
+            y = 2.0 + 0.8 * ["phi2d", "phi2db"].index(net)
+            b = hline("m3", y, -X_EDGE, -X_EDGE + 2.0, 0.3, net)
+            pin = db.DBox(-X_EDGE, y - 0.15, -X_EDGE + 1.0, y + 0.15)
+            label("m3", pin.center().x, y, net, pin)
+    # inner nets that keep their names in the extraction
+    label("tm1", -20.0, LANE["L1"], "vgp")
+    label("tm1", 20.0, LANE["L2"], "vgn")
+    label("m3", 0.0, track_y(track["vcf"]), "vcf")
+
+
+def check_shorts():
+    """no two nets' shapes drawn here touch or come closer than the layer's spacing"""
+    bad = []
+    for layer, space in SPACE.items():
+        shapes = sorted((b.left, b.bottom, b.right, b.top, net) for lay, b, net in wires if lay == layer)
+        active = []
+        for x1, y1, x2, y2, net in shapes:
+            active = [s for s in active if s[2] + space > x1 - 1e-6]
+            for a1, b1, a2, b2, other in active:
+                if other != net and a2 + space > x1 + 1e-6 and b1 < y2 + space - 1e-6 and y1 < b2 + space - 1e-6:
+                    bad.append(f"{layer}: {net} ({x1:.2f},{y1:.2f};{x2:.2f},{y2:.2f}) against {other} "
+                               f"({a1:.2f},{b1:.2f};{a2:.2f},{b2:.2f})")
+            active.append((x1, y1, x2, y2, net))
+    if bad:
+        print("\n".join(bad[:40]))
+        raise SystemExit(f"{len(bad)} shorts or spacing faults between nets")
+
+
+def main():
+    for side, m in (("p", 1), ("n", -1)):
+        SIDE[0], MIRROR[0] = side, m
+        end = draw_half()
+        draw_half_caps()
+    SIDE[0], MIRROR[0] = "p", 1
+    print(f"half strip ends at {end:.2f}")
+    draw_axis()
+    draw_array()
+    draw_lanes()
+    track, spans = assign_tracks()
+    draw_channel(track, spans)
+    draw_ports(track)
+    # one well over the pmos row
+    box("nwell", X_LEFT, Y_P - 0.6, -X_LEFT, Y_P + 9.3)
+    check_shorts()
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    ly.write(OUT)
+    b = top.dbbox()
+    print(f"wrote {OUT}: {b.width():.1f} x {b.height():.1f} um, {max(track.values()) + 1} tracks")
+
+
+main()
