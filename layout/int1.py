@@ -263,10 +263,10 @@ Y_CAP = Y_P + 13.0  # bottom edge of the capacitors above the strip
 
 def draw_half_caps():
     # floating batteries left of the array, widest on top, so that each one's pins pass beside those below
-    cap(INV["xccn"], inverter_net, -80.6, Y_CAP, -79.0, -76.0)
-    cap(INV["xcrn"], inverter_net, -80.6, Y_CAP + 13.2, -70.6, -68.8)
-    cap(INV["xccp"], inverter_net, -80.6, Y_CAP + 29.8, -67.85, -66.0)
-    cap(INV["xcrp"], inverter_net, -80.6, Y_CAP + 49.0, -63.8, -60.9)
+    cap(INV["xccn"], inverter_net, -82.6, Y_CAP, -81.0, -78.0)
+    cap(INV["xcrn"], inverter_net, -82.6, Y_CAP + 13.2, -72.6, -70.8)
+    cap(INV["xccp"], inverter_net, -82.6, Y_CAP + 29.8, -69.85, -68.0)
+    cap(INV["xcrp"], inverter_net, -82.6, Y_CAP + 49.0, -65.8, -62.9)
     # common-mode drain and sense caps as mirrored pairs beside the hold cap on the axis
     p = SIDE[0] == "p"
     same = str
@@ -276,14 +276,16 @@ def draw_half_caps():
 
 
 # the cs1/ci1 array
-# 6 x 6 units in a ring of dummies. The upper three rows hold ci1p in even columns and ci1n in odd ones,
-# the lower three the reverse, so every capacitor's centroid is the array's centre; the four cs1 units
-# sit at the ends of the two middle rows, point-symmetric. Each column's upper units share their plates
-# and leave upward, its lower units leave downward, so no net's wiring passes over another capacitor.
+# 6 x 6 units in a ring of dummies. The upper three rows hold ci1p in columns 0, 3 and 4 and ci1n in the
+# others, the lower three the reverse, so every capacitor's centroid is the array's centre while only three
+# column edges a half face the other side's plates; the four cs1 units sit at the ends of the two middle
+# rows, point-symmetric. Each column's upper units share their plates and leave upward, its lower units
+# downward, so no signal's wiring passes over another signal's plates, only over the dummies.
 PITCH = 11.8  # 10 um units: topmetal1 1.8 apart, metal5 0.6 apart
-Y_A = Y_CAP + 76.9  # array centre
+Y_A = Y_CAP + 78.9  # array centre
 CS_AT = {(0, 2): "p", (5, 3): "p", (5, 2): "n", (0, 3): "n"}
-LANE = {"T1": Y_A + 49.6, "T2": Y_A + 53.6, "L1": Y_CAP + 27.0, "L2": Y_CAP + 23.0, "L3": Y_CAP + 19.0,
+# lanes above and below the array: virtual grounds and outputs, cs1 plates; p and n lanes 6 um apart
+LANE = {"T1": Y_A + 49.6, "T2": Y_A + 55.6, "L1": Y_CAP + 29.0, "L2": Y_CAP + 25.0, "L3": Y_CAP + 19.0,
         "L4": Y_CAP + 15.0}
 
 
@@ -299,8 +301,8 @@ def core(c, r):
     """capacitor at core column c, row r (row 0 on top): 'ci'/'cs' and side"""
     if (c, r) in CS_AT:
         return "cs", CS_AT[(c, r)]
-    even = c % 2 == 0
-    return "ci", ("p" if even else "n") if r <= 2 else ("n" if even else "p")
+    upper_p = c in (0, 3, 4)
+    return "ci", ("p" if upper_p else "n") if r <= 2 else ("n" if upper_p else "p")
 
 
 def plate_rect(i, j1, j2, rim, layer, net):
@@ -336,7 +338,7 @@ def draw_array():
             plate_rect(i, rows[0] + 1, rows[-1] + 1, 5.04, "tm1", top_net)
             s = -1 if side == "p" else 1
             gap = (cy(rows[0] + 1) + cy(rows[0] + 2)) / 2 if up else (cy(rows[-1]) + cy(rows[-1] + 1)) / 2
-            lane = LANE[("T1" if up else "L1") if side == "p" else ("T2" if up else "L2")]
+            lane = LANE[("T1" if up else "L1") if side == "p" else ("T2" if up else "L4")]
             xt, xb = cx(i) + 2.5 * s, cx(i) - 2.5 * s
             viatt(xt, gap, top_net)
             vline("tm2", xt, gap, lane, 2.0, top_net)
@@ -357,7 +359,7 @@ def draw_array():
         yb = cy(j) + (2.5 if r == 2 else -2.5)
         via45(cx(i) + 5.3 * s, yb, bottom_net)
         hline("m4", yb, cx(i) + 5.3 * s, line, 0.3, bottom_net)
-        lane = LANE["L3" if side == "p" else "L4"]
+        lane = LANE["L2" if side == "p" else "L3"]
         vline("tm2", line, lane, cy(j) + 1.0, 2.0, top_net)
         viatt(line, lane, top_net)
         vline("m4", line, lane, yb + 0.15, 0.3, bottom_net)
@@ -365,13 +367,13 @@ def draw_array():
 
 
 # lines beside the array: the cs1 unit of the upper middle row outside, the lower one inside
-SIDE_LINE = {(0, 2): -53.5, (0, 3): -49.5, (5, 2): 53.5, (5, 3): 49.5}
-V_LINE = 57.5
+SIDE_LINE = {(0, 2): -55.5, (0, 3): -49.5, (5, 2): 55.5, (5, 3): 49.5}
+V_LINE = 59.5
 
 
 def draw_lanes():
     # virtual grounds and outputs from the top lanes down the outer lines to the bottom lanes
-    for side, s, top, bottom in (("p", -1, "T1", "L1"), ("n", 1, "T2", "L2")):
+    for side, s, top, bottom in (("p", -1, "T1", "L1"), ("n", 1, "T2", "L4")):
         vg, out = NET[f"xci{side}1"][:2]
         x = V_LINE * s
         for lane in (top, bottom):
@@ -384,7 +386,7 @@ def draw_lanes():
         "T1": (-V_LINE, cx(5) - 2.5, cx(5) + 2.5, "p"),
         "T2": (cx(2) + 2.5, V_LINE, cx(2) - 2.5, "n"),
         "L1": (-V_LINE, cx(6) - 2.5, cx(6) + 2.5, "p"),
-        "L2": (cx(1) + 2.5, V_LINE, cx(1) - 2.5, "n"),
+        "L4": (cx(1) + 2.5, V_LINE, cx(1) - 2.5, "n"),
     }
     for lane, (a, b, m4_end, side) in spans.items():
         vg, out = NET[f"xci{side}1"][:2]
@@ -393,13 +395,13 @@ def draw_lanes():
         lo, hi = (a, max(b, m4_end)) if side == "p" else (min(a, m4_end), b)
         hline("m3", y, lo - 0.3, hi + 0.3, 0.4, out)
     # the cs1 cross lanes join each side's two units
-    for lane, side, a, b in (("L3", "p", SIDE_LINE[(0, 2)], SIDE_LINE[(5, 3)]),
-                             ("L4", "n", SIDE_LINE[(0, 3)], SIDE_LINE[(5, 2)])):
+    for lane, side, a, b in (("L2", "p", SIDE_LINE[(0, 2)], SIDE_LINE[(5, 3)]),
+                             ("L3", "n", SIDE_LINE[(0, 3)], SIDE_LINE[(5, 2)])):
         top_net, bottom_net = NET[f"xcs{side}1"][:2]
         hline("tm1", LANE[lane], a - 1.0, b + 1.0, 2.0, top_net)
         hline("m3", LANE[lane], a - 0.3, b + 0.3, 0.4, bottom_net)
     # drops to the channel beside the switches they feed
-    for s, side, lane_vg, lane_cs in ((-1, "p", "L1", "L3"), (1, "n", "L2", "L4")):
+    for s, side, lane_vg, lane_cs in ((-1, "p", "L1", "L2"), (1, "n", "L4", "L3")):
         vg, out = NET[f"xci{side}1"][:2]
         b, t = NET[f"xcs{side}1"][:2]
         for net, x, lane, top_metal in ((vg, 44.0, lane_vg, True), (out, 45.5, lane_vg, False),
@@ -438,7 +440,7 @@ LOWER = ["phi1", "phi2", "phi1d", "rst", "dacn", "dacp"]  # nmos gates, nearest 
 UPPER = ["dacnb", "dacpb", "rstb", "phi1db", "phi2b", "phi1b"]  # pmos gates, nearest the pmos row
 PORTS = ("inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db "
          "rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss").split()
-X_EDGE = 81.2
+X_EDGE = 83.2
 
 
 def track_y(k):
@@ -540,7 +542,7 @@ def draw_ports(track):
             label("m3", pin.center().x, y, net, pin)
     # inner nets that keep their names in the extraction
     label("tm1", -20.0, LANE["L1"], "vgp")
-    label("tm1", 20.0, LANE["L2"], "vgn")
+    label("tm1", 20.0, LANE["L4"], "vgn")
     label("m3", 0.0, track_y(track["vcf"]), "vcf")
 
 
