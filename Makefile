@@ -7,7 +7,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dcmean
 
-.PHONY: main bench mismatch test check ci rtl layout setup clean
+.PHONY: main bench mismatch test check ci rtl layout picture setup clean
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -45,6 +45,12 @@ layout: build/gds/int1.gds
 
 build/gds/int1.gds: layout/int1.py circuits/int1_net.sp circuits/inv.sp
 	$(PYTHON_EXE) layout/int1.py
+
+# the committed picture of that layout
+picture: doc/int1_layout.png
+
+doc/int1_layout.png: build/gds/int1.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py
 
 build/rtl/dsm_ctrl.vvp: rtl/dsm_ctrl.sv
 	mkdir -p build/rtl
