@@ -181,37 +181,38 @@ def tap(x0):
     return 1.0
 
 
-# slots of the p half from the cell's left edge toward the axis; each entry draws at x0
+# slots of the p half from the cell's left edge toward the axis, as in the schematic: a tgate's nodes
+# a, b, en, enb, wn, wp; a stack slot's pmos above its nmos (d, g, s); "~" marks a net inside the inverter
 TG = "tg"
 HALF = [
-    # inverter stack: starve, input and cascode devices, each nmos under its pmos
-    ("tap",),
+    ("tap",),  # ties at the cell's edge
+    # inverter stack, under its floating-battery caps
     ("stack", ("pmos", 8, 0.5, 3, "~vrp", "vbps", "vdd"), ("nmos", 8, 0.5, 1, "~vrn", "vbns", "vss")),  # xps, xns
     ("stack", ("pmos", 8, 0.5, 3, "~np", "~gp", "~vrp"), ("nmos", 8, 0.5, 1, "~nn", "~gn", "~vrn")),  # xpi, xni
     ("stack", ("pmos", 8, 0.3, 3, "out", "vbpc", "~np"), ("nmos", 8, 0.3, 1, "out", "vbnc", "~nn")),  # xpc, xnc
-    ("tap",),
-    # the inverter's floating-battery switches, beside its refresh and coupling caps
-    (TG, "~gn", "vgnr", "rst", "rstb", 0.3, 0.6),  # s9
+    ("tap",),  # ties for the stack's far side
+    # floating-battery switches under the caps' drops
+    (TG, "~gn", "vgnr", "rst", "rstb", 0.3, 0.6),  # s9: gate presets next to the input pair
     (TG, "~gp", "vgpr", "rst", "rstb", 0.3, 0.6),  # s10
-    (TG, "~rn1", "vgnr", "phi2", "phi2b", 0.3, 0.6),  # s1
+    (TG, "~rn1", "vgnr", "phi2", "phi2b", 0.3, 0.6),  # s1: pairs that share a refresh plate side by side
     (TG, "~rn1", "~gn", "phi1", "phi1b", 0.3, 0.6),  # s3
     (TG, "~rn2", "vcf", "phi2", "phi2b", 0.3, 0.6),  # s2
     (TG, "~rn2", "vg", "phi1", "phi1b", 0.3, 0.6),  # s4
     (TG, "~rp1", "vgpr", "phi2", "phi2b", 0.5, 1),  # s5
     (TG, "~rp1", "~gp", "phi1", "phi1b", 0.5, 1),  # s7
     (TG, "~rp2", "vcf", "phi2", "phi2b", 0.5, 1),  # s6
-    (TG, "~rp2", "vg", "phi1", "phi1b", 0.5, 1),  # s8
+    (TG, "~rp2", "vg", "phi1", "phi1b", 0.5, 1),  # s8: under the virtual ground's drop
     (TG, "vg", "vcf", "rst", "rstb", 1, 2),  # s11
-    ("tap",),
-    # virtual-ground and sampling switches under the drops from the array
+    ("tap",),  # ties amid the switches
+    # the virtual ground's own switches round its drop, keeping it short
     (TG, "vg", "out", "rst", "rstb", 1, 2),  # xr1
     (TG, "q", "vg", "phi2", "phi2b", 0.5, 1),  # xq3
-    (TG, "b", "vg", "phi2", "phi2b", 4, 8),  # xs4
-    (TG, "t", "in", "phi1d", "phi1db", 4, 8),  # xs1
-    ("dac",),  # xd1 over xd2
-    (TG, "q", "vcm", "phi1", "phi1b", 0.5, 1),  # xq1
-    ("tap",),
-    # cmfb refresh switches, under the sense caps
+    (TG, "b", "vg", "phi2", "phi2b", 4, 8),  # xs4: under the cs1 top-plate drop
+    (TG, "t", "in", "phi1d", "phi1db", 4, 8),  # xs1: under the cs1 bottom-plate drop
+    ("dac",),  # xd1 over xd2, sharing the bottom plate's pin
+    (TG, "q", "vcm", "phi1", "phi1b", 0.5, 1),  # xq1: under ccm
+    ("tap",),  # ties before the axis
+    # refresh switches under the sense caps
     (TG, "rf", "out", "phi2", "phi2b", 0.3, 0.6),  # xm7
     (TG, "rf", "m", "phi1", "phi1b", 0.3, 0.6),  # xm5
 ]
@@ -230,17 +231,14 @@ def draw_half():
         elif kind == "stack":
             act = mos(slot[1][0], x0, *slot[1][1:])
             mos(slot[2][0], x0 + 0.6, *slot[2][1:])
-        elif kind == "dac":
+        else:
             act = mos("nmos", x0, 1, 0.13, 1, "vss", "dac_ngate", "t")
             mos("pmos", x0, 2, 0.13, 1, "refp", "dac_pgate", "t")
-        else:
-            act = mos(kind, x0, *slot[1:])
         x = x0 + act + 0.6
-    return x
 
 
 # capacitors
-def cap(spec, nets, xl, yb, xt, xb):
+def cap(spec, xl, yb, xt, xb, nets=lambda name: name):
     """one mim with its lower left corner at (xl, yb); its top plate comes down through a topmetal1 tab at
     xt, its bottom plate through a via in the metal5 rim at xb; both go on down to the channel on metal4"""
     top_net, bottom_net, w, l = spec
@@ -263,16 +261,15 @@ Y_CAP = Y_P + 13.0  # bottom edge of the capacitors above the strip
 
 def draw_half_caps():
     # floating batteries left of the array, widest on top, so that each one's pins pass beside those below
-    cap(INV["xccn"], inverter_net, -82.6, Y_CAP, -81.0, -78.0)
-    cap(INV["xcrn"], inverter_net, -82.6, Y_CAP + 13.2, -72.6, -70.8)
-    cap(INV["xccp"], inverter_net, -82.6, Y_CAP + 29.8, -69.85, -68.0)
-    cap(INV["xcrp"], inverter_net, -82.6, Y_CAP + 49.0, -65.8, -62.9)
+    cap(INV["xccn"], -82.6, Y_CAP, -81.0, -78.0, inverter_net)
+    cap(INV["xcrn"], -82.6, Y_CAP + 13.2, -72.6, -70.8, inverter_net)
+    cap(INV["xccp"], -82.6, Y_CAP + 29.8, -69.85, -68.0, inverter_net)
+    cap(INV["xcrp"], -82.6, Y_CAP + 49.0, -65.8, -62.9, inverter_net)
     # common-mode drain and sense caps as mirrored pairs beside the hold cap on the axis
     p = SIDE[0] == "p"
-    same = str
-    cap(NET["xcqp" if p else "xcqn"], same, -27.0, Y_CAP, -25.55, -20.4)
-    cap(NET["xm1" if p else "xm2"], same, -18.0, Y_CAP, -16.2, -14.1)
-    cap(NET["xm3" if p else "xm4"], same, -11.75, Y_CAP, -10.45, -8.85)
+    cap(NET["xcqp" if p else "xcqn"], -27.0, Y_CAP, -25.55, -20.4)
+    cap(NET["xm1" if p else "xm2"], -18.0, Y_CAP, -16.2, -14.1)
+    cap(NET["xm3" if p else "xm4"], -11.75, Y_CAP, -10.45, -8.85)
 
 
 # the cs1/ci1 array
@@ -281,7 +278,8 @@ def draw_half_caps():
 # column edges a half face the other side's plates; the four cs1 units sit at the ends of the two middle
 # rows, point-symmetric. Each column's upper units share their plates and leave upward, its lower units
 # downward, so no signal's wiring passes over another signal's plates, only over the dummies.
-PITCH = 11.8  # 10 um units: topmetal1 1.8 apart, metal5 0.6 apart
+UNIT = NET["xcip1"][2]  # the schematic's unit, 10 um
+PITCH = UNIT + 1.8  # topmetal1 plates 1.72 apart, metal5 0.6 apart
 Y_A = Y_CAP + 78.9  # array centre
 CS_AT = {(0, 2): "p", (5, 3): "p", (5, 2): "n", (0, 3): "n"}
 # lanes above and below the array: virtual grounds and outputs, cs1 plates; p and n lanes 6 um apart
@@ -312,7 +310,7 @@ def plate_rect(i, j1, j2, rim, layer, net):
 def draw_array():
     for i in range(8):
         for j in range(8):
-            pcell("cmim", {"w": "10u", "l": "10u"}, cx(i) - 5, cy(j) - 5)
+            pcell("cmim", {"w": f"{UNIT:g}u", "l": f"{UNIT:g}u"}, cx(i) - UNIT / 2, cy(j) - UNIT / 2)
     # dummy ring: both plates on vss, plates joined around the ring and to each other between units
     for layer, rim in (("m5", 5.6), ("tm1", 5.04)):
         box(layer, cx(0) - rim, cy(7) - rim, cx(7) + rim, cy(7) + rim, "vss")
@@ -351,7 +349,7 @@ def draw_array():
     for (c, r), side in CS_AT.items():
         i, j = c + 1, r + 1
         top_net, bottom_net = NET[f"xcs{side}1"][:2]
-        s = -1 if c == 0 else 1  # which edge
+        s = -1 if c == 0 else 1
         line = SIDE_LINE[(c, r)]
         xt = cx(i) + (2.5 if side == "n" else -2.5)
         viatt(xt, cy(j), top_net)
@@ -432,7 +430,7 @@ def draw_axis():
     tgate(-8.0, "vcf", "vcm", "rst", "rstb", 0.3, 0.6)  # xm13
     tap(-5.5)
     MIRROR[0] = 1
-    cap(NET["xch"], str, -5.75, Y_CAP, -4.3, 5.0)
+    cap(NET["xch"], -5.75, Y_CAP, -4.3, 5.0)
 
 
 # channel
@@ -507,7 +505,7 @@ def assign_tracks():
 def draw_channel(track, spans):
     for net, (a, b) in spans.items():
         y = track_y(track[net])
-        hline("m3", y, a - 0.3, b + 0.3, 0.3, net)
+        hline("m3", y, max(a - 0.3, -X_EDGE), min(b + 0.3, X_EDGE), 0.3, net)
     for net, x, y, row in stubs:
         yt = track_y(track[net])
         vline("m2", x, min(y, yt) - 0.145, max(y, yt) + 0.145, 0.2, net)
@@ -532,14 +530,12 @@ def draw_ports(track):
     for net in PORTS:
         if net in track:
             y = track_y(track[net])
-            x = X_EDGE if net in ("inn", "outn") else -X_EDGE
-            pin = db.DBox(min(x, x - 1.0 * (x / X_EDGE)), y - 0.15, max(x, x - 1.0 * (x / X_EDGE)), y + 0.15)
-            label("m3", pin.center().x, y, net, pin)
+            x1 = X_EDGE - 1.0 if net in ("inn", "outn") else -X_EDGE
         else:  # ports with nothing inside: a stub of metal at the left edge
             y = 2.0 + 0.8 * ["phi2d", "phi2db"].index(net)
-            b = hline("m3", y, -X_EDGE, -X_EDGE + 2.0, 0.3, net)
-            pin = db.DBox(-X_EDGE, y - 0.15, -X_EDGE + 1.0, y + 0.15)
-            label("m3", pin.center().x, y, net, pin)
+            hline("m3", y, -X_EDGE, -X_EDGE + 2.0, 0.3, net)
+            x1 = -X_EDGE
+        label("m3", x1 + 0.5, y, net, db.DBox(x1, y - 0.15, x1 + 1.0, y + 0.15))
     # inner nets that keep their names in the extraction
     label("tm1", -20.0, LANE["L1"], "vgp")
     label("tm1", 20.0, LANE["L4"], "vgn")
@@ -567,10 +563,9 @@ def check_shorts():
 def main():
     for side, m in (("p", 1), ("n", -1)):
         SIDE[0], MIRROR[0] = side, m
-        end = draw_half()
+        draw_half()
         draw_half_caps()
     SIDE[0], MIRROR[0] = "p", 1
-    print(f"half strip ends at {end:.2f}")
     draw_axis()
     draw_array()
     draw_lanes()
