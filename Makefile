@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 BENCH ?= dcmean
 
-.PHONY: main bench mismatch test check ci rtl setup clean
+.PHONY: main bench mismatch test check ci rtl setup clean crossings
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -33,6 +33,17 @@ check: test rtl
 	echo "--- signoff/pending"; cat signoff/pending; \
 	echo "sign-off wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# the specification's crossings, once and outside ci, three runs at a time
+CROSSINGS ?= ss_cold_hv ff_hot_lv ss_hot_lv ff_cold_hv ss_cold_fast_passives ff_hot_slow_passives
+CROSSING_BENCHES ?= gain settle stab1 stab2 startup trim clkgen comparator
+DCMEAN_CROSSINGS ?=
+R5_CROSSINGS ?=
+CROSSING_RUNS ?= $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(b):$(c))) \
+  $(foreach c,$(DCMEAN_CROSSINGS) $(R5_CROSSINGS),dcmean:$(c):0.0 dcmean:$(c):0.5)
+
+crossings: setup rtl
+	python3 crossings/run.py --jobs 3 $(CROSSING_RUNS)
 
 ci:
 	bash .ci/run
