@@ -19,6 +19,22 @@ constant of about 25 cycles. With kc at 0.42 the output common mode is held agai
 only partly, so it stays outside 5 mV while the tail lasts. The output also settles towards about
 -4.4 mV rather than zero, which leaves little room in the 5 mV band.
 
+Three more stab2 runs at ss with passives wcs locate it. They were made by `signoff sim
+crossings/crossings.toml stab2 --corner ss_hot_lv --samples 0` with `--at vdd=1.2,1.32` and with
+`--at temp=27`, on commit 8293318 (schematic):
+
+| Temperature | Supply | int2_cm_stability | kc | kq |
+|---|---|---|---|---|
+| 85 C | 1.14 V | 52 cycles | 0.42 | 0.040 |
+| 85 C | 1.20 V | 39 cycles | 0.42 | 0.039 |
+| 85 C | 1.32 V | 24 cycles | 0.42 | 0.039 |
+| 27 C | 1.14 V | 10 cycles | 0.42 | 0.094 |
+
+So on slow silicon 85 C more than halves kq while kc stays put. At 85 C the virtual grounds' tail is
+the same at every supply (-42 mV at cycle 24), and a higher supply leaves a smaller output error on
+it (-5.2 mV at 1.32 V against -7.3 mV at 1.14 V, at cycle 24). At 85 C and 1.32 V the row is met
+exactly at its limit. At 27 C the virtual grounds are back within 7 mV by cycle 24.
+
 Fix: none made. The case stands as a miss in the crossings' table.
 
 Run: `make crossings` on commit 51e50f2 (schematic), build/crossings/stab2.ss_hot_lv.
