@@ -36,7 +36,7 @@ check: test rtl
 
 # the specification's crossings, once and outside ci, three runs at a time
 CROSSINGS ?= ss_cold_hv ff_hot_lv ss_hot_lv ff_cold_hv ss_cold_fast_passives ff_hot_slow_passives
-CROSSING_BENCHES ?= gain settle stab1 stab2 startup trim clkgen comparator
+CROSSING_BENCHES ?= gain settle stab1 stab2 startup trim clkgen comparator ctrl
 DCMEAN_CROSSINGS ?= ss_hot_lv ss_cold_hv
 R5_CROSSINGS ?= ss_cold_input_cm_high ss_cold_input_cm_low ss_cold_vrefp_low
 CROSSING_RUNS ?= $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(b):$(c))) \

@@ -1,7 +1,8 @@
 """The crossings' results as rows of an rst list-table, from the run folders and CPU times in build/crossings.
 
 Rows of the specification are quoted as signoff sim judged them. Figures with no row there (the clock
-generator, the comparator and settle's sign) are compared with the block targets of the architecture.
+generator, the comparator, settle's sign and the control logic's own checks) are compared with the
+block targets of the architecture and the bench's own pass count.
 """
 
 import csv
@@ -12,8 +13,13 @@ from pathlib import Path
 OUT = Path("build/crossings")
 CROSSINGS = ["ss_cold_hv", "ff_hot_lv", "ss_hot_lv", "ff_cold_hv", "ss_cold_fast_passives", "ff_hot_slow_passives",
              "ss_cold_input_cm_high", "ss_cold_input_cm_low", "ss_cold_vrefp_low"]
-BENCHES = ["gain", "settle", "stab1", "stab2", "startup", "trim", "clkgen", "comparator", "dcmean"]
+BENCHES = ["gain", "settle", "stab1", "stab2", "startup", "trim", "clkgen", "comparator", "ctrl", "dcmean"]
 ROW = re.compile(r"(?m)^row (\w+), ([^:]+): (.*)$")
+
+# rows that signoff sim applies at the crossing in place of their own corners: dc_mean_tt repeats
+# dc_mean, and power is bounded at typical alone, so it is printed for information
+REPEATED = {"dc_mean_tt"}
+TYPICAL_ONLY = {"power"}
 
 # bench: [(figure, unit, least, greatest)] for figures that no row judges
 TARGETS = {
@@ -21,6 +27,7 @@ TARGETS = {
     "clkgen": [("nonoverlap12_ns", "ns", 1.5, 3), ("nonoverlap21_ns", "ns", 1.5, 3),
                ("delay1_ns", "ns", 1, 2), ("delay2_ns", "ns", 1, 2)],
     "comparator": [("t_decide_ns", "ns", 0, 3), ("sign_ok", "", 1, 1), ("dac_ok", "", 1, 1)],
+    "ctrl": [("checks_failed", "", 0, 0)],
 }
 
 
@@ -42,7 +49,11 @@ def rows(transcript):
     """(figure with its value, limit, verdict) for each row that signoff sim judged."""
     judged = []
     for name, status, rest in ROW.findall(transcript):
-        found = re.match(r"(\S+ \S*) \((.*)\) at \S+$", rest)
+        if name in REPEATED:
+            continue
+        if name in TYPICAL_ONLY:
+            status = f"{status}, bounded at tt only"
+        found = re.match(r"(\S+ \S*) \((.*)\) at \S+(?: \S+=\S+)*$", rest)
         if found:
             judged.append((f"{name} {found[1].strip()}", found[2], status.replace(" on the schematic", "")))
         else:
@@ -52,6 +63,9 @@ def rows(transcript):
 
 def failure(transcript):
     """Why a run gave no value, in one line."""
+    missing = re.search(r"no line '(\w+) = number' was printed", transcript)
+    if missing:
+        return f"no {missing[1]} printed"
     found = re.search(r"(?m)(?:# )?(\w+ failed: .*?|ngspice: .*?)(?:, and no further retry|;? see |$)", transcript)
     return found[1].rstrip(",. ") if found else "the run failed"
 
@@ -80,6 +94,9 @@ def order(transcript):
 
 
 def main():
+    group = sys.argv[1] if len(sys.argv) > 1 else "all"
+    if group not in ("all", "blocks", "dcmean"):
+        raise SystemExit("usage: table.py [all|blocks|dcmean]")
     times = {}
     if (OUT / "cpu.csv").exists():
         with (OUT / "cpu.csv").open() as table:
@@ -91,6 +108,8 @@ def main():
         label = transcript.stem
         parts = label.split(".", 2)
         bench, corner = parts[0], parts[1]
+        if group != "all" and (bench == "dcmean") != (group == "dcmean"):
+            continue
         crossing = corner if len(parts) == 2 else f"{corner}, {parts[2]} FS"
         if label not in times:
             print(f"   * - {bench}\n     - {crossing}\n     - not finished\n     - \n     - \n     - ")
