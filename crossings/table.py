@@ -30,6 +30,9 @@ TARGETS = {
     "ctrl": [("checks_failed", "", 0, 0)],
 }
 
+# bench: [(figure, unit)] printed with no limit, for the design review
+PRINTED = {"gain": [("inv_gain_hi_db", "dB")]}
+
 
 def figures(folder):
     """Every 'name = number' line that the bench's deck or command printed."""
@@ -80,6 +83,9 @@ def targets(bench, found, failed):
         value = found[figure]
         verdict = "met" if least <= value <= greatest else "missed"
         compared.append((f"{figure} {value:.4g} {unit}".strip(), limit, verdict))
+    for figure, unit in PRINTED.get(bench, []):
+        if not failed and figure in found:
+            compared.append((f"{figure} {found[figure]:.4g} {unit}", "none", "printed"))
     return compared
 
 
