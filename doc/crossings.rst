@@ -3,7 +3,7 @@ Crossings
 
 The specification's three corners move everything together: tt, ss_cold (ss, 1.14 V, -40 C, slow
 resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C, fast resistors and capacitors). Its ranges
-(1.14 to 1.32 V, -40 to 85 C, every process and passive corner of the PDK) also allow the
+(1.14 to 1.32 V and -40 to 85 C), with the PDK's process and passive corners, also allow the
 combinations in between, and a block that depends on two of these moving together can fail there.
 Before the corners count as closed, each block's shortest bench is run once at these crossings,
 outside CI. This page lists the crossings, how they are run, and every figure they gave on the
@@ -27,14 +27,14 @@ Crossings
      - 1.32 V
      - -40 C
      - wcs
-     - Slow and cold at the high supply: the most gate drive on the slowest devices, and the operating
-       point of circuits with floating nodes.
+     - Slow and cold at the high supply: the slowest devices with the most gate drive, and the
+       operating point of nodes that connect only through off switches.
    * - ff_hot_lv
      - ff
      - 1.14 V
      - 85 C
      - bcs
-     - Fast and hot at the low supply: the least headroom for the fast devices' thresholds and the
+     - Fast and hot at the low supply: the least supply headroom for the inverters' stacks, with the
        largest leakage.
    * - ss_hot_lv
      - ss
