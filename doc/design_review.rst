@@ -24,8 +24,8 @@ or run that now covers it; where that test is still to come, the row says so and
      - Blocks dc_mean at ff_hot and the model's SNDR.
      - Each input gate is coupled from the virtual ground by its own MIM capacitor and biased from the
        replica by a switched capacitor refreshed every cycle (``inv``).
-     - ``gain`` prints the gain at +-0.20 V output (``inv_gain_hi_db``) at every corner. The crossing
-       run (fast, hot, 1.14 V) is still to come.
+     - ``gain`` prints the gain at +-0.20 V output (``inv_gain_hi_db``) at every corner; the crossing
+       run at ff_hot_lv (ff, 1.14 V, 85 C) read 53.06 dB there (``doc/crossings.rst``).
    * - R2
      - Saturated starving devices give Gm of about 1/ro (3 to 16 uS against 60 uS); a full step would
        take 0.4 to 1.9 us.
@@ -51,7 +51,8 @@ or run that now covers it; where that test is still to come, the row says so and
      - Blocks the input range of the port table.
      - In phi1 the two Cs1 bottom plates are shorted to each other only; int2's top plates are
        shorted to each other in phi2.
-     - The crossing run at ss_cold with input common mode +-0.1 V and VREFP = 1.0 V is still to come.
+     - The crossing runs at ss_cold with input common mode +-0.1 V and with VREFP = 1.0 V, dcmean at 0
+       and +0.5 FS, met the dc_mean row (``doc/crossings.rst``).
    * - R6
      - The integrating window is 83 ns, not 90 ns, and the largest step in use is 1.7 FS, not 1 FS.
      - Costs settling margin.
