@@ -13,8 +13,8 @@ OUT = os.path.join(ROOT, "build/gds/int1.gds")
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
           "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
           "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0), "nwell": (31, 0)}
-PIN = {"m3": (30, 2), "tm1": (126, 2)}
-TEXT = {"m3": (30, 25), "tm1": (126, 25)}
+PIN = {"m2": (10, 2), "m3": (30, 2), "tm1": (126, 2)}
+TEXT = {"m2": (10, 25), "m3": (30, 25), "tm1": (126, 25)}
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -130,7 +130,7 @@ def hline(layer, y, x1, x2, w, net):
 # transistor strip
 # nmos row below a channel of metal3 tracks, pmos row above: every pin goes straight to its net's
 # track on metal2, every capacitor plate comes down to its track on metal4
-TRACKS = 35
+TRACKS = 41
 Y_N = 10.0  # nmos active top
 Y_C = Y_N + 1.0  # channel bottom
 Y_P = Y_C + 0.6 * TRACKS + 1.0  # pmos active bottom
@@ -439,13 +439,19 @@ UPPER = ["dacnb", "dacpb", "rstb", "phi1db", "phi2b", "phi1b"]  # pmos gates, ne
 PORTS = ("inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db "
          "rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss").split()
 X_EDGE = 83.2
+# The inputs leave straight down from their switches to the cell's lower edge and take no track: along the
+# channel a step on them couples into the gates and bias lines that the integrator holds.
+BELOW = ("inp", "inn")
+Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
+# nets that keep the tracks beside them free over their span
+QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "~gn", "~gp"}
 
 
 def track_y(k):
     return Y_C + 0.3 + 0.6 * k
 
 
-PAIRS = {"vgp": "vgn", "outp": "outn", "tp": "tn", "bp": "bn", "qp": "qn", "rfp": "rfn", "inp": "inn"}
+PAIRS = {"vgp": "vgn", "outp": "outn", "tp": "tn", "bp": "bn", "qp": "qn", "rfp": "rfn"}
 
 
 def assign_tracks():
@@ -453,12 +459,14 @@ def assign_tracks():
     packed between, those reached only from the nmos row lowest; a p net and its mirror share a track"""
     spans = {}
     for net, x, *_ in stubs + trunks:
+        if net in BELOW:
+            continue
         a, b = spans.get(net, (x, x))
         spans[net] = (min(a, x), max(b, x))
     for net in PORTS:
         if net in spans:
             a, b = spans[net]
-            spans[net] = (a, X_EDGE) if net in ("inn", "outn") else (-X_EDGE, b)
+            spans[net] = (a, X_EDGE) if net == "outn" else (-X_EDGE, b)
     track = {net: k for k, net in enumerate(LOWER)}
     track["vss"] = len(LOWER)
     reach = {}
@@ -477,6 +485,18 @@ def assign_tracks():
                 return m
         return None
 
+    def quiet(net):
+        return net in QUIET or net.startswith("xi") and "~" + net[4:] in QUIET
+
+    def apart(span, other):
+        return span[1] + 1.0 < other[0] or other[1] + 1.0 < span[0]
+
+    def free(k, g):
+        if not all(apart(spans[g], o) for o in rows.get(k, [])):
+            return False
+        return all(apart(spans[g], o) for j in (k - 1, k + 1) for o in rows.get(j, [])
+                   if quiet(g) or o[2])
+
     rows = {}
     first = len(LOWER) + 1
     analog = [m for m in spans if m not in track and m not in UPPER and m != "vdd"]
@@ -485,16 +505,15 @@ def assign_tracks():
         if net in track:
             continue
         if band(net) not in floor:
-            floor[band(net)] = len(rows)
+            floor[band(net)] = max(rows) + 1
         group = [net] + ([partner(net)] if partner(net) and partner(net) not in track else [])
         k = floor[band(net)]
-        while any(not (b + 1.0 < a2 or b2 + 1.0 < a) for a, b in (spans[g] for g in group)
-                  for a2, b2 in rows.get(k, [])):
+        while not all(free(k, g) for g in group):
             k += 1
         for g in group:
-            rows.setdefault(k, []).append(spans[g])
+            rows.setdefault(k, []).append((*spans[g], quiet(g)))
             track[g] = first + k
-    track["vdd"] = first + len(rows)
+    track["vdd"] = first + max(rows) + 1
     for k, net in enumerate(UPPER):
         track[net] = track["vdd"] + 1 + k
     if max(track.values()) >= TRACKS:
@@ -507,6 +526,9 @@ def draw_channel(track, spans):
         y = track_y(track[net])
         hline("m3", y, max(a - 0.3, -X_EDGE), min(b + 0.3, X_EDGE), 0.3, net)
     for net, x, y, row in stubs:
+        if net in BELOW:
+            vline("m2", x, Y_EDGE, y + 0.145, 0.2, net)
+            continue
         yt = track_y(track[net])
         vline("m2", x, min(y, yt) - 0.145, max(y, yt) + 0.145, 0.2, net)
         via23(x, yt, net)
@@ -527,10 +549,15 @@ def label(layer, x, y, text, pin=None):
 
 
 def draw_ports(track):
+    for net in BELOW:
+        x = next(x for other, x, y, row in stubs if other == net)
+        label("m2", x, Y_EDGE + 0.5, net, db.DBox(x - 0.1, Y_EDGE, x + 0.1, Y_EDGE + 1.0))
     for net in PORTS:
+        if net in BELOW:
+            continue
         if net in track:
             y = track_y(track[net])
-            x1 = X_EDGE - 1.0 if net in ("inn", "outn") else -X_EDGE
+            x1 = X_EDGE - 1.0 if net == "outn" else -X_EDGE
         else:  # ports with nothing inside: a stub of metal at the left edge
             y = 2.0 + 0.8 * ["phi2d", "phi2db"].index(net)
             hline("m3", y, -X_EDGE, -X_EDGE + 2.0, 0.3, net)
