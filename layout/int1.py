@@ -130,7 +130,7 @@ def hline(layer, y, x1, x2, w, net):
 # transistor strip
 # nmos row below a channel of metal3 tracks, pmos row above: every pin goes straight to its net's
 # track on metal2, every capacitor plate comes down to its track on metal4
-TRACKS = 41
+TRACKS = 37
 Y_N = 10.0  # nmos active top
 Y_C = Y_N + 1.0  # channel bottom
 Y_P = Y_C + 0.6 * TRACKS + 1.0  # pmos active bottom
@@ -434,8 +434,8 @@ def draw_axis():
 
 
 # channel
-LOWER = ["phi1", "phi2", "phi1d", "rst", "dacn", "dacp"]  # nmos gates, nearest the nmos row
-UPPER = ["dacnb", "dacpb", "rstb", "phi1db", "phi2b", "phi1b"]  # pmos gates, nearest the pmos row
+LOWER = ["phi1", "phi2", "phi1d", "rst", "dacn"]  # nmos gates, nearest the nmos row; dacp shares dacn's
+UPPER = ["dacpb", "rstb", "phi1db", "phi2b", "phi1b"]  # pmos gates, nearest the pmos row; dacnb with dacpb
 PORTS = ("inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db "
          "rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss").split()
 X_EDGE = 83.2
@@ -444,14 +444,24 @@ X_EDGE = 83.2
 BELOW = ("inp", "inn")
 Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
 # nets that keep the tracks beside them free over their span
-QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "~gn", "~gp"}
+QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "~gn", "~gp"}
 
 
 def track_y(k):
     return Y_C + 0.3 + 0.6 * k
 
 
-PAIRS = {"vgp": "vgn", "outp": "outn", "tp": "tn", "bp": "bn", "qp": "qn", "rfp": "rfn"}
+PAIRS = {"vgp": "vgn", "outp": "outn", "tp": "tn", "bp": "bn", "qp": "qn", "rfp": "rfn", "dacn": "dacp",
+         "dacpb": "dacnb"}
+RIGHT = ("outn", "dacp", "dacnb")  # ports of the n half's own nets, at the right edge
+
+
+def mirror(net):
+    """the n half's net for a p half's net and the reverse; a net of the axis is its own"""
+    both = {**PAIRS, **{m: p for p, m in PAIRS.items()}}
+    if net[:4] in ("xip.", "xin."):
+        return ("xin." if net[:4] == "xip." else "xip.") + net[4:]
+    return both.get(net, net)
 
 
 def assign_tracks():
@@ -466,8 +476,15 @@ def assign_tracks():
     for net in PORTS:
         if net in spans:
             a, b = spans[net]
-            spans[net] = (a, X_EDGE) if net == "outn" else (-X_EDGE, b)
+            spans[net] = (a, X_EDGE) if net in RIGHT else (-X_EDGE, b)
+    # The channel is drawn mirror-symmetric, a p net's track and neighbours as its n partner's: each span
+    # takes its mirror image (its partner's, for a pair), so no line couples more to one side than the other.
+    for net, (a, b) in list(spans.items()):
+        other = mirror(net)
+        c, d = spans[other] if other in spans else (a, b)
+        spans[net] = (min(a, -d), max(b, -c))
     track = {net: k for k, net in enumerate(LOWER)}
+    track["dacp"] = track["dacn"]
     track["vss"] = len(LOWER)
     reach = {}
     for net, x, y, row in stubs:
@@ -476,14 +493,6 @@ def assign_tracks():
     def band(net):
         r = reach.get(net, set())
         return 0 if r == {"n"} else 2 if r == {"p"} else 1
-
-    def partner(net):
-        m = PAIRS.get(net) or ("xin." + net[4:] if net.startswith("xip.") else None)
-        if m in spans:
-            (a, b), (a2, b2) = spans[net], spans[m]
-            if b + 1.0 < a2 or b2 + 1.0 < a:
-                return m
-        return None
 
     def quiet(net):
         return net in QUIET or net.startswith("xi") and "~" + net[4:] in QUIET
@@ -499,23 +508,28 @@ def assign_tracks():
 
     rows = {}
     first = len(LOWER) + 1
-    analog = [m for m in spans if m not in track and m not in UPPER and m != "vdd"]
+    analog = [m for m in spans if m not in track and m not in UPPER + ["dacnb", "vdd"]]
     floor = {0: 0}
     for net in sorted(analog, key=lambda m: (band(m), spans[m][0])):
         if net in track:
             continue
         if band(net) not in floor:
             floor[band(net)] = max(rows) + 1
-        group = [net] + ([partner(net)] if partner(net) and partner(net) not in track else [])
+        # a pair shares a track where it can; a pair that meets on the axis takes two tracks side by side
+        other = mirror(net)
+        group = [(net, 0)]
+        if other != net and other in spans and other not in track:
+            group.append((other, 0 if apart(spans[net], spans[other]) else 1))
         k = floor[band(net)]
-        while not all(free(k, g) for g in group):
+        while not all(free(k + j, g) for g, j in group):
             k += 1
-        for g in group:
-            rows.setdefault(k, []).append((*spans[g], quiet(g)))
-            track[g] = first + k
+        for g, j in group:
+            rows.setdefault(k + j, []).append((*spans[g], quiet(g)))
+            track[g] = first + k + j
     track["vdd"] = first + max(rows) + 1
     for k, net in enumerate(UPPER):
         track[net] = track["vdd"] + 1 + k
+    track["dacnb"] = track["dacpb"]
     if max(track.values()) >= TRACKS:
         raise SystemExit(f"the channel needs {max(track.values()) + 1} tracks, it has {TRACKS}")
     return track, spans
@@ -557,7 +571,7 @@ def draw_ports(track):
             continue
         if net in track:
             y = track_y(track[net])
-            x1 = X_EDGE - 1.0 if net == "outn" else -X_EDGE
+            x1 = X_EDGE - 1.0 if net in RIGHT else -X_EDGE
         else:  # ports with nothing inside: a stub of metal at the left edge
             y = 2.0 + 0.8 * ["phi2d", "phi2db"].index(net)
             hline("m3", y, -X_EDGE, -X_EDGE + 2.0, 0.3, net)
