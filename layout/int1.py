@@ -208,7 +208,7 @@ HALF = [
     (TG, "vg", "out", "rst", "rstb", 1, 2),  # xr1
     (TG, "q", "vg", "phi2", "phi2b", 0.5, 1),  # xq3
     (TG, "b", "vg", "phi2", "phi2b", 4, 8),  # xs4: under the cs1 top-plate drop
-    (TG, "t", "in", "phi1d", "phi1db", 4, 8),  # xs1: under the cs1 bottom-plate drop
+    (TG, "in", "t", "phi1d", "phi1db", 4, 8),  # xs1: its input pin away from xs4
     ("dac",),  # xd1 over xd2, sharing the bottom plate's pin
     (TG, "q", "vcm", "phi1", "phi1b", 0.5, 1),  # xq1: under ccm
     ("tap",),  # ties before the axis
