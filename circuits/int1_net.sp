@@ -4,9 +4,9 @@
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf
 * sampling caps, bottom plates shorted in phi1 so no common-mode charge moves (r5)
 xcsp1 bp tp cap_cmim w=10u l=10u  $ 150 ff unit of the array: two make cs1 = 0.3 pf (kT/C budget)
-xcsp2 bp tp cap_cmim w=10u l=10u  $ cs1 unit, as xcsp1
+xcsp2 bp tp cap_cmim w=10u l=10u
 xcsn1 bn tn cap_cmim w=10u l=10u  $ as xcsp1
-xcsn2 bn tn cap_cmim w=10u l=10u  $ as xcsp1
+xcsn2 bn tn cap_cmim w=10u l=10u
 xs1 tp inp phi1d phi1db vdd vss tgate wn=4u wp=8u  $ mid-rail tgates are weakest at ss_cold: ~15 kohm there, tau 4.5 ns on cs1
 xs2 tn inn phi1d phi1db vdd vss tgate wn=4u wp=8u
 xs3 bp bn phi1 phi1b vdd vss tgate wn=4u wp=8u
@@ -21,37 +21,37 @@ xd4 tn dacp vss vss sg13_lv_nmos w=1u l=0.13u
 
 * integrating caps and reset
 xcip1 vgp outp cap_cmim w=10u l=10u  $ sixteen array units make ci1 = 2.4 pf, k1 = ci1/cs1 = 8
-xcip2 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip3 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip4 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip5 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip6 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip7 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip8 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip9 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip10 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip11 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip12 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip13 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip14 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip15 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
-xcip16 vgp outp cap_cmim w=10u l=10u  $ ci1 unit, as xcip1
+xcip2 vgp outp cap_cmim w=10u l=10u
+xcip3 vgp outp cap_cmim w=10u l=10u
+xcip4 vgp outp cap_cmim w=10u l=10u
+xcip5 vgp outp cap_cmim w=10u l=10u
+xcip6 vgp outp cap_cmim w=10u l=10u
+xcip7 vgp outp cap_cmim w=10u l=10u
+xcip8 vgp outp cap_cmim w=10u l=10u
+xcip9 vgp outp cap_cmim w=10u l=10u
+xcip10 vgp outp cap_cmim w=10u l=10u
+xcip11 vgp outp cap_cmim w=10u l=10u
+xcip12 vgp outp cap_cmim w=10u l=10u
+xcip13 vgp outp cap_cmim w=10u l=10u
+xcip14 vgp outp cap_cmim w=10u l=10u
+xcip15 vgp outp cap_cmim w=10u l=10u
+xcip16 vgp outp cap_cmim w=10u l=10u
 xcin1 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin2 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin3 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin4 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin5 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin6 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin7 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin8 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin9 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin10 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin11 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin12 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin13 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin14 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin15 vgn outn cap_cmim w=10u l=10u  $ as xcip1
-xcin16 vgn outn cap_cmim w=10u l=10u  $ as xcip1
+xcin2 vgn outn cap_cmim w=10u l=10u
+xcin3 vgn outn cap_cmim w=10u l=10u
+xcin4 vgn outn cap_cmim w=10u l=10u
+xcin5 vgn outn cap_cmim w=10u l=10u
+xcin6 vgn outn cap_cmim w=10u l=10u
+xcin7 vgn outn cap_cmim w=10u l=10u
+xcin8 vgn outn cap_cmim w=10u l=10u
+xcin9 vgn outn cap_cmim w=10u l=10u
+xcin10 vgn outn cap_cmim w=10u l=10u
+xcin11 vgn outn cap_cmim w=10u l=10u
+xcin12 vgn outn cap_cmim w=10u l=10u
+xcin13 vgn outn cap_cmim w=10u l=10u
+xcin14 vgn outn cap_cmim w=10u l=10u
+xcin15 vgn outn cap_cmim w=10u l=10u
+xcin16 vgn outn cap_cmim w=10u l=10u
 xr1 vgp outp rst rstb vdd vss tgate wn=1u wp=2u  $ reset has 32 cycles
 xr2 vgn outn rst rstb vdd vss tgate wn=1u wp=2u
 
