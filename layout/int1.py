@@ -82,6 +82,9 @@ def pcell(name, params, x, y):
     return cell
 
 
+WIRE = 0.2  # lanes and metal4 lines at their least width
+
+
 # vias: metal pads sized for the via rules (v1..v4 0.19, tv1 0.42, tv2 0.9)
 def via12(x, y, net):
     cut("via1", x, y, 0.19)
@@ -342,7 +345,7 @@ def draw_array():
             vline("tm2", xt, gap, lane, 2.0, top_net)
             viatt(xt, lane, top_net)
             via45(xb, gap, bottom_net)
-            vline("m4", xb, gap, lane, 0.3, bottom_net)
+            vline("m4", xb, gap, lane, WIRE, bottom_net)
             via34(xb, lane, bottom_net)
 
     # cs1 units: out sideways over the dummy column to the lines beside the array
@@ -356,11 +359,11 @@ def draw_array():
         hline("tm2", cy(j), xt, line, 2.0, top_net)
         yb = cy(j) + (2.5 if r == 2 else -2.5)
         via45(cx(i) + 5.3 * s, yb, bottom_net)
-        hline("m4", yb, cx(i) + 5.3 * s, line, 0.3, bottom_net)
+        hline("m4", yb, cx(i) + 5.3 * s, line, WIRE, bottom_net)
         lane = LANE["L2" if side == "p" else "L3"]
         vline("tm2", line, lane, cy(j) + 1.0, 2.0, top_net)
         viatt(line, lane, top_net)
-        vline("m4", line, lane, yb + 0.15, 0.3, bottom_net)
+        vline("m4", line, lane, yb + 0.15, WIRE, bottom_net)
         via34(line, lane, bottom_net)
 
 
@@ -378,7 +381,7 @@ def draw_lanes():
             viatt(x, LANE[lane], vg)
             via34(x, LANE[lane], out)
         vline("tm2", x, LANE[bottom], LANE[top], 2.0, vg)
-        vline("m4", x, LANE[bottom], LANE[top], 0.3, out)
+        vline("m4", x, LANE[bottom], LANE[top], WIRE, out)
     # each lane spans from its outer line to the farthest stripe it collects
     spans = {
         "T1": (-V_LINE, cx(5) - 2.5, cx(5) + 2.5, "p"),
@@ -389,15 +392,15 @@ def draw_lanes():
     for lane, (a, b, m4_end, side) in spans.items():
         vg, out = NET[f"xci{side}1"][:2]
         y = LANE[lane]
-        hline("tm1", y, min(a, b) - 1.0, max(a, b) + 1.0, 2.0, vg)
+        hline("tm1", y, min(a, b) - 1.0, max(a, b) + 1.0, 1.64, vg)
         lo, hi = (a, max(b, m4_end)) if side == "p" else (min(a, m4_end), b)
-        hline("m3", y, lo - 0.3, hi + 0.3, 0.4, out)
+        hline("m3", y, lo - 0.3, hi + 0.3, WIRE, out)
     # the cs1 cross lanes join each side's two units
     for lane, side, a, b in (("L2", "p", SIDE_LINE[(0, 2)], SIDE_LINE[(5, 3)]),
                              ("L3", "n", SIDE_LINE[(0, 3)], SIDE_LINE[(5, 2)])):
         top_net, bottom_net = NET[f"xcs{side}1"][:2]
-        hline("tm1", LANE[lane], a - 1.0, b + 1.0, 2.0, top_net)
-        hline("m3", LANE[lane], a - 0.3, b + 0.3, 0.4, bottom_net)
+        hline("tm1", LANE[lane], a - 1.0, b + 1.0, 1.64, top_net)
+        hline("m3", LANE[lane], a - 0.3, b + 0.3, WIRE, bottom_net)
     # drops to the channel beside the switches they feed
     for s, side, lane_vg, lane_cs in ((-1, "p", "L1", "L2"), (1, "n", "L4", "L3")):
         vg, out = NET[f"xci{side}1"][:2]
@@ -548,7 +551,7 @@ def draw_channel(track, spans):
         via23(x, yt, net)
     for net, x, y in trunks:
         yt = track_y(track[net])
-        vline("m4", x, yt - 0.15, y + 0.15, 0.3, net)
+        vline("m4", x, yt - 0.15, y + 0.15, WIRE, net)
         via34(x, yt, net)
 
 
