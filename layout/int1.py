@@ -446,6 +446,12 @@ X_EDGE = 83.2
 # channel a step on them couples into the gates and bias lines that the integrator holds.
 BELOW = ("inp", "inn")
 Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
+# The sampling switch's own pins couple each input to its top plate, and an input step then kicks the
+# integrator through cs1 while the switch is open. Under the strip each top plate runs a tail beside the
+# other side's input, so that input's opposite step takes the charge back: a p tail over the inn line, a
+# n tail, lower down, over the inp line. Tail lengths balance the two from the extraction.
+TAIL = {"p": (Y_EDGE - 0.5, 14.5), "n": (Y_EDGE - 2.5, 19.0)}  # row and length of each side's tail
+Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
 # nets that keep the tracks beside them free over their span
 QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "~gn", "~gp"}
 
@@ -544,7 +550,15 @@ def draw_channel(track, spans):
         hline("m3", y, max(a - 0.3, -X_EDGE), min(b + 0.3, X_EDGE), 0.3, net)
     for net, x, y, row in stubs:
         if net in BELOW:
-            vline("m2", x, Y_EDGE, y + 0.145, 0.2, net)
+            if row == "n":
+                vline("m2", x, Y_BOTTOM, y + 0.145, 0.2, net)
+            # over the channel on metal4, well above the switch's other pin
+            via23(x, y, net)
+            via34(x, y, net)
+            box("m2", x - 0.1, y - 0.375, x + 0.1, y + 0.375, net)  # pads up to the least area
+            box("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
+            if row == "p":
+                vline("m4", x, Y_N + 0.35, y, WIRE, net)
             continue
         yt = track_y(track[net])
         vline("m2", x, min(y, yt) - 0.145, max(y, yt) + 0.145, 0.2, net)
@@ -565,10 +579,26 @@ def label(layer, x, y, text, pin=None):
     top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
+def draw_tails():
+    pins = {net: x for net, x, y, row in stubs if net in BELOW and row == "n"}
+    for side, s, other in (("p", -1, "inn"), ("n", 1, "inp")):
+        y, length = TAIL[side]
+        top = "t" + side
+        # the top plate's pin nearest the axis, the dac's
+        xt = min((x for net, x, yp, row in stubs if net == top and row == "n"), key=abs)
+        vline("m2", xt, y - 0.1, Y_N + 0.35, 0.2, top)
+        via23(xt, y, top)
+        hline("m3", y, xt, xt - s * length, WIRE, top)
+        # the other input's line, from its own port line to just past the tail
+        xo = pins[other]
+        hline("m3", y - 0.5, xt + s * 0.3, xo, WIRE, other)
+        via23(xo, y - 0.5, other)
+
+
 def draw_ports(track):
     for net in BELOW:
         x = next(x for other, x, y, row in stubs if other == net)
-        label("m2", x, Y_EDGE + 0.5, net, db.DBox(x - 0.1, Y_EDGE, x + 0.1, Y_EDGE + 1.0))
+        label("m2", x, Y_BOTTOM + 0.5, net, db.DBox(x - 0.1, Y_BOTTOM, x + 0.1, Y_BOTTOM + 1.0))
     for net in PORTS:
         if net in BELOW:
             continue
@@ -615,6 +645,7 @@ def main():
     draw_lanes()
     track, spans = assign_tracks()
     draw_channel(track, spans)
+    draw_tails()
     draw_ports(track)
     # one well over the pmos row
     box("nwell", X_LEFT, Y_P - 0.6, -X_LEFT, Y_P + 9.3)
