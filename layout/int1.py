@@ -450,7 +450,7 @@ Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
 # integrator through cs1 while the switch is open. Under the strip each top plate runs a tail beside the
 # other side's input, so that input's opposite step takes the charge back: a p tail over the inn line, a
 # n tail, lower down, over the inp line. Tail lengths balance the two from the extraction.
-TAIL = {"p": (Y_EDGE - 0.5, 14.5), "n": (Y_EDGE - 2.5, 19.0)}  # row and length of each side's tail
+TAIL = {"p": (Y_EDGE - 0.5, 14.1), "n": (Y_EDGE - 2.5, 18.7)}  # row and length of each side's tail
 Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
 # nets that keep the tracks beside them free over their span
 QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "~gn", "~gp"}
@@ -552,13 +552,15 @@ def draw_channel(track, spans):
         if net in BELOW:
             if row == "n":
                 vline("m2", x, Y_BOTTOM, y + 0.145, 0.2, net)
-            # over the channel on metal4, well above the switch's other pin
+            # over the channel on metal5, well above the switch's other pin and the tracks
             via23(x, y, net)
             via34(x, y, net)
+            via45(x, y, net)
             box("m2", x - 0.1, y - 0.375, x + 0.1, y + 0.375, net)  # pads up to the least area
             box("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
+            box("m4", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
             if row == "p":
-                vline("m4", x, Y_N + 0.35, y, WIRE, net)
+                vline("m5", x, Y_N + 0.35, y, WIRE, net)
             continue
         yt = track_y(track[net])
         vline("m2", x, min(y, yt) - 0.145, max(y, yt) + 0.145, 0.2, net)
