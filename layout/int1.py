@@ -452,6 +452,9 @@ Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
 # n tail, lower down, over the inp line. Tail lengths balance the two from the extraction.
 TAIL = {"p": (Y_EDGE - 0.5, 14.1), "n": (Y_EDGE - 2.5, 18.7)}  # row and length of each side's tail
 Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
+# The sense node's pins reach its track on metal5, away from the metal2 pins beside them (the reset
+# switch's vcm, the refresh switches' rf) and with less to the substrate.
+HIGH = ("m",)
 # nets that keep the tracks beside them free over their span
 QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "~gn", "~gp"}
 
@@ -544,6 +547,17 @@ def assign_tracks():
     return track, spans
 
 
+def stack(x, y, net, pin=True):
+    """vias up to metal5 at a pin (from metal2) or on a track (from metal3), pads up to the least area"""
+    if pin:
+        via23(x, y, net)
+        box("m2", x - 0.1, y - 0.375, x + 0.1, y + 0.375, net)
+        box("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
+    via34(x, y, net)
+    via45(x, y, net)
+    box("m4", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
+
+
 def draw_channel(track, spans):
     for net, (a, b) in spans.items():
         y = track_y(track[net])
@@ -553,16 +567,16 @@ def draw_channel(track, spans):
             if row == "n":
                 vline("m2", x, Y_BOTTOM, y + 0.145, 0.2, net)
             # over the channel on metal5, well above the switch's other pin and the tracks
-            via23(x, y, net)
-            via34(x, y, net)
-            via45(x, y, net)
-            box("m2", x - 0.1, y - 0.375, x + 0.1, y + 0.375, net)  # pads up to the least area
-            box("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
-            box("m4", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
+            stack(x, y, net)
             if row == "p":
                 vline("m5", x, Y_N + 0.35, y, WIRE, net)
             continue
         yt = track_y(track[net])
+        if net in HIGH:
+            stack(x, y, net)
+            stack(x, yt, net, pin=False)
+            vline("m5", x, min(y, yt), max(y, yt), WIRE, net)
+            continue
         vline("m2", x, min(y, yt) - 0.145, max(y, yt) + 0.145, 0.2, net)
         via23(x, yt, net)
     for net, x, y in trunks:
