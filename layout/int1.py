@@ -452,9 +452,9 @@ Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
 # n tail, lower down, over the inp line. Tail lengths balance the two from the extraction.
 TAIL = {"p": (Y_EDGE - 0.5, 14.1), "n": (Y_EDGE - 2.5, 18.7)}  # row and length of each side's tail
 Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
-# The sense node's pins reach its track on metal5, away from the metal2 pins beside them (the reset
-# switch's vcm, the refresh switches' rf) and with less to the substrate.
-HIGH = ("m",)
+# The pins of the sense node and the inverters' gates reach their tracks on metal5, away from the metal2
+# pins beside them (the other side of each switch) and with less to the substrate.
+HIGH = ("m", "xip.gn", "xip.gp", "xin.gn", "xin.gp")
 # nets that keep the tracks beside them free over their span
 QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "~gn", "~gp"}
 
@@ -572,7 +572,7 @@ def draw_channel(track, spans):
                 vline("m5", x, Y_N + 0.35, y, WIRE, net)
             continue
         yt = track_y(track[net])
-        if net in HIGH:
+        if net in HIGH and all(abs(x - tx) > 0.6 for other, tx, ty in trunks):  # clear of capacitor trunks
             stack(x, y, net)
             stack(x, yt, net, pin=False)
             vline("m5", x, min(y, yt), max(y, yt), WIRE, net)
