@@ -454,7 +454,7 @@ TAIL = {"p": (Y_EDGE - 0.5, 14.1), "n": (Y_EDGE - 2.5, 18.7)}  # row and length 
 Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
 # The pins of the sense node and the inverters' gates reach their tracks on metal5, away from the metal2
 # pins beside them (the other side of each switch) and with less to the substrate.
-HIGH = ("m", "xip.gn", "xip.gp", "xin.gn", "xin.gp")
+HIGH = ("m", "xip.gn", "xip.gp", "xin.gn", "xin.gp", "vcf")
 # nets that keep the tracks beside them free over their span
 QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "~gn", "~gp"}
 
