@@ -133,7 +133,7 @@ def hline(layer, y, x1, x2, w, net):
 # transistor strip
 # nmos row below a channel of metal3 tracks, pmos row above: every pin goes straight to its net's
 # track on metal2, every capacitor plate comes down to its track on metal4
-TRACKS = 37
+TRACKS = 38
 Y_N = 10.0  # nmos active top
 Y_C = Y_N + 1.0  # channel bottom
 Y_P = Y_C + 0.6 * TRACKS + 1.0  # pmos active bottom
@@ -456,7 +456,7 @@ Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
 # pins beside them (the other side of each switch) and with less to the substrate.
 HIGH = ("m", "xip.gn", "xip.gp", "xin.gn", "xin.gp", "vcf")
 # nets that keep the tracks beside them free over their span
-QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "~gn", "~gp"}
+QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "outp", "outn", "vgp", "vgn", "~gn", "~gp"}
 
 
 def track_y(k):
