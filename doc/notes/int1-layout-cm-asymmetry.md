@@ -17,3 +17,10 @@ pair's partner's), a pair shares a track, bp and bn, which meet at the axis, tak
 tracks with free tracks outside them, and the n half's dac gates and output leave at the right edge.
 The largest p-n difference left in the extraction is outp-vss against outn-vss (63.4 and 66.2 fF),
 from the lanes above the strip. stab1 at ss_cold then read 8 cycles (kc 0.54), and 8 at tt.
+
+The sense node m's couplings to the transconductor's output and mirror went with the quiet tracks of
+commit 993941a (m-vcf 7.2 to under 0.3 fF, m-od 6.7 to 2.4 fF), and kc rose from 0.41 to 0.53 at
+ss_cold. Cutting m's wiring further, from 36.9 to 25.8 fF (commit 3a92183: its pins reach its track on
+metal5), did not raise kc (stab1 at tt, ss_cold and ff_hot: 0.435, 0.542, 0.343 at commit 58ed03a;
+0.421, 0.534, 0.332 at 3a92183), most likely because m-rfp and m-rfn, which went from 5.9 to 1.9 fF each,
+sense the outputs in phi2 as the refresh caps do.
