@@ -449,8 +449,10 @@ Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
 # The sampling switch's own pins couple each input to its top plate, and an input step then kicks the
 # integrator through cs1 while the switch is open. Under the strip each top plate runs a tail beside the
 # other side's input, so that input's opposite step takes the charge back: a p tail over the inn line, a
-# n tail, lower down, over the inp line. Tail lengths balance the two from the extraction.
-TAIL = {"p": (Y_EDGE - 0.5, 14.1), "n": (Y_EDGE - 2.5, 18.7)}  # row and length of each side's tail
+# n tail, lower down, over the inp line. The lengths make the other input's coupling 0.25 fF the larger
+# on the extraction, which also takes back what the inputs put on qp, bp and vg where they cross the
+# channel; the settle deck's error after the step was least from 0.13 to 0.4 fF.
+TAIL = {"p": (Y_EDGE - 0.5, 15.9), "n": (Y_EDGE - 2.5, 20.8)}  # row and length of each side's tail
 Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
 # The pins of the sense node and the inverters' gates reach their tracks on metal5, away from the metal2
 # pins beside them (the other side of each switch) and with less to the substrate.
