@@ -23,12 +23,17 @@ x1 written out around 1.3 us:
   virtual ground through cs1 before the dac switch pulled tp back. With those two capacitors deleted
   from the netlist by hand the deck read 59.8 ns at tt.
 
-Fix: each input crosses the channel on metal5, which leaves the switch's own pins and pads (about
-2 fF of inp-tp), and under the strip a tail of each top plate runs beside the other side's input,
-which steps the other way: the p tail (14.1 um of metal3 over the inn line) and the n tail (18.7 um
-over the inp line, one row lower) make inn-tp equal to inp-tp within 0.01 fF on the extraction
-(2.08 fF each). The first crossing was on metal4 (commit 375a884): there it passed close over the
-tracks of qp, bp and outp (0.13, 0.06 and 0.04 fF from inp), x1 still jumped 0.2 mV and settle read
-222.9 ns at tt. On metal5 (commit 58ed03a) those fell to 0.05, 0.04 and 0.03 fF, and `signoff sim`
-with int1 extracted read settle 60.0 ns at tt, 73.8 ns at ss_cold and 56.2 ns at ff_hot; a hand run
-of the deck at tt left x1 at most 0.19 mV from its final value after the step.
+Fix: each input crosses the channel on metal5, which leaves the switch's own pins and pads (about 2 fF
+of inp-tp), and under the strip a tail of each top plate runs beside the other side's input, which steps
+the other way: the p tail (metal3 over the inn line) and the n tail (over the inp line, one row lower).
+The first crossing was on metal4 (commit 375a884, tails balanced to 0.01 fF): there it passed close over
+the tracks of qp, bp and outp (0.13, 0.06 and 0.04 fF from inp), x1 still jumped 0.2 mV and settle read
+222.9 ns at tt. On metal5 (commit 58ed03a) those fell to 0.05, 0.04 and 0.03 fF and settle read 60.0 ns
+at tt, 73.8 ns at ss_cold and 56.2 ns at ff_hot, but the 1 FS step of the same deck (t_settle_1fs_ns,
+step at 1.8 us) read 225 ns at ff_hot after a later change of the channel (commit 31d4624): its 0.17 mV
+band is narrower. Hand runs of that ff_hot deck with the cross couplings (inn-tp, inp-tn) changed in the
+netlist gave the least error after the steps with them 0.13 to 0.4 fF above the direct ones (0.21 mV
+after the 1.7 FS step at +0.13 fF, 0.30 mV at -0.13 fF), most likely as they then also take back what
+the crossings put on qp, bp and vg. The tails are now 15.9 and 20.8 um long, 0.26 and 0.25 fF above
+(commit 1267153), and settle reads 58.3 ns at tt, 72.5 ns at ss_cold and 54.3 ns at ff_hot (the 1 FS
+step 55.7, 79.5 and 52.5 ns).
