@@ -132,7 +132,7 @@ def hline(layer, y, x1, x2, w, net):
 
 # transistor strip
 # nmos row below a channel of metal3 tracks, pmos row above: every pin goes straight to its net's
-# track on metal2, every capacitor plate comes down to its track on metal4
+# track on metal2 (metal5 for the nets in HIGH), every capacitor plate comes down to its track on metal4
 TRACKS = 38
 Y_N = 10.0  # nmos active top
 Y_C = Y_N + 1.0  # channel bottom
@@ -454,8 +454,8 @@ Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
 # channel; the settle deck's error after the step was least from 0.13 to 0.4 fF.
 TAIL = {"p": (Y_EDGE - 0.5, 15.9), "n": (Y_EDGE - 2.5, 20.8)}  # row and length of each side's tail
 Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
-# The pins of the sense node and the inverters' gates reach their tracks on metal5, away from the metal2
-# pins beside them (the other side of each switch) and with less to the substrate.
+# The pins of the sense node, the hold node and the inverters' gates reach their tracks on metal5, away
+# from the metal2 pins beside them (the other side of each switch) and with less to the substrate.
 HIGH = ("m", "xip.gn", "xip.gp", "xin.gn", "xin.gp", "vcf")
 # nets that keep the tracks beside them free over their span
 QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "outp", "outn", "vgp", "vgn", "~gn", "~gp"}
@@ -601,12 +601,12 @@ def draw_tails():
     pins = {net: x for net, x, y, row in stubs if net in BELOW and row == "n"}
     for side, s, other in (("p", -1, "inn"), ("n", 1, "inp")):
         y, length = TAIL[side]
-        top = "t" + side
+        plate = "t" + side
         # the top plate's pin nearest the axis, the dac's
-        xt = min((x for net, x, yp, row in stubs if net == top and row == "n"), key=abs)
-        vline("m2", xt, y - 0.1, Y_N + 0.35, 0.2, top)
-        via23(xt, y, top)
-        hline("m3", y, xt, xt - s * length, WIRE, top)
+        xt = min((x for net, x, yp, row in stubs if net == plate and row == "n"), key=abs)
+        vline("m2", xt, y - 0.1, Y_N + 0.35, 0.2, plate)
+        via23(xt, y, plate)
+        hline("m3", y, xt, xt - s * length, WIRE, plate)
         # the other input's line, from its own port line to just past the tail
         xo = pins[other]
         hline("m3", y - 0.5, xt + s * 0.3, xo, WIRE, other)
