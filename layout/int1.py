@@ -13,8 +13,8 @@ OUT = os.path.join(ROOT, "build/gds/int1.gds")
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
           "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
           "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0), "nwell": (31, 0)}
-PIN = {"m3": (30, 2), "tm1": (126, 2)}
-TEXT = {"m3": (30, 25), "tm1": (126, 25)}
+PIN = {"m2": (10, 2), "m3": (30, 2), "tm1": (126, 2)}
+TEXT = {"m2": (10, 25), "m3": (30, 25), "tm1": (126, 25)}
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -82,6 +82,9 @@ def pcell(name, params, x, y):
     return cell
 
 
+WIRE = 0.2  # lanes and metal4 lines at their least width
+
+
 # vias: metal pads sized for the via rules (v1..v4 0.19, tv1 0.42, tv2 0.9)
 def via12(x, y, net):
     cut("via1", x, y, 0.19)
@@ -129,8 +132,8 @@ def hline(layer, y, x1, x2, w, net):
 
 # transistor strip
 # nmos row below a channel of metal3 tracks, pmos row above: every pin goes straight to its net's
-# track on metal2, every capacitor plate comes down to its track on metal4
-TRACKS = 35
+# track on metal2 (metal5 for the nets in HIGH), every capacitor plate comes down to its track on metal4
+TRACKS = 38
 Y_N = 10.0  # nmos active top
 Y_C = Y_N + 1.0  # channel bottom
 Y_P = Y_C + 0.6 * TRACKS + 1.0  # pmos active bottom
@@ -208,7 +211,7 @@ HALF = [
     (TG, "vg", "out", "rst", "rstb", 1, 2),  # xr1
     (TG, "q", "vg", "phi2", "phi2b", 0.5, 1),  # xq3
     (TG, "b", "vg", "phi2", "phi2b", 4, 8),  # xs4: under the cs1 top-plate drop
-    (TG, "t", "in", "phi1d", "phi1db", 4, 8),  # xs1: under the cs1 bottom-plate drop
+    (TG, "in", "t", "phi1d", "phi1db", 4, 8),  # xs1: its input pin away from xs4
     ("dac",),  # xd1 over xd2, sharing the bottom plate's pin
     (TG, "q", "vcm", "phi1", "phi1b", 0.5, 1),  # xq1: under ccm
     ("tap",),  # ties before the axis
@@ -342,7 +345,7 @@ def draw_array():
             vline("tm2", xt, gap, lane, 2.0, top_net)
             viatt(xt, lane, top_net)
             via45(xb, gap, bottom_net)
-            vline("m4", xb, gap, lane, 0.3, bottom_net)
+            vline("m4", xb, gap, lane, WIRE, bottom_net)
             via34(xb, lane, bottom_net)
 
     # cs1 units: out sideways over the dummy column to the lines beside the array
@@ -356,11 +359,11 @@ def draw_array():
         hline("tm2", cy(j), xt, line, 2.0, top_net)
         yb = cy(j) + (2.5 if r == 2 else -2.5)
         via45(cx(i) + 5.3 * s, yb, bottom_net)
-        hline("m4", yb, cx(i) + 5.3 * s, line, 0.3, bottom_net)
+        hline("m4", yb, cx(i) + 5.3 * s, line, WIRE, bottom_net)
         lane = LANE["L2" if side == "p" else "L3"]
         vline("tm2", line, lane, cy(j) + 1.0, 2.0, top_net)
         viatt(line, lane, top_net)
-        vline("m4", line, lane, yb + 0.15, 0.3, bottom_net)
+        vline("m4", line, lane, yb + 0.15, WIRE, bottom_net)
         via34(line, lane, bottom_net)
 
 
@@ -378,7 +381,7 @@ def draw_lanes():
             viatt(x, LANE[lane], vg)
             via34(x, LANE[lane], out)
         vline("tm2", x, LANE[bottom], LANE[top], 2.0, vg)
-        vline("m4", x, LANE[bottom], LANE[top], 0.3, out)
+        vline("m4", x, LANE[bottom], LANE[top], WIRE, out)
     # each lane spans from its outer line to the farthest stripe it collects
     spans = {
         "T1": (-V_LINE, cx(5) - 2.5, cx(5) + 2.5, "p"),
@@ -389,15 +392,15 @@ def draw_lanes():
     for lane, (a, b, m4_end, side) in spans.items():
         vg, out = NET[f"xci{side}1"][:2]
         y = LANE[lane]
-        hline("tm1", y, min(a, b) - 1.0, max(a, b) + 1.0, 2.0, vg)
+        hline("tm1", y, min(a, b) - 1.0, max(a, b) + 1.0, 1.64, vg)
         lo, hi = (a, max(b, m4_end)) if side == "p" else (min(a, m4_end), b)
-        hline("m3", y, lo - 0.3, hi + 0.3, 0.4, out)
+        hline("m3", y, lo - 0.3, hi + 0.3, WIRE, out)
     # the cs1 cross lanes join each side's two units
     for lane, side, a, b in (("L2", "p", SIDE_LINE[(0, 2)], SIDE_LINE[(5, 3)]),
                              ("L3", "n", SIDE_LINE[(0, 3)], SIDE_LINE[(5, 2)])):
         top_net, bottom_net = NET[f"xcs{side}1"][:2]
-        hline("tm1", LANE[lane], a - 1.0, b + 1.0, 2.0, top_net)
-        hline("m3", LANE[lane], a - 0.3, b + 0.3, 0.4, bottom_net)
+        hline("tm1", LANE[lane], a - 1.0, b + 1.0, 1.64, top_net)
+        hline("m3", LANE[lane], a - 0.3, b + 0.3, WIRE, bottom_net)
     # drops to the channel beside the switches they feed
     for s, side, lane_vg, lane_cs in ((-1, "p", "L1", "L2"), (1, "n", "L4", "L3")):
         vg, out = NET[f"xci{side}1"][:2]
@@ -434,18 +437,45 @@ def draw_axis():
 
 
 # channel
-LOWER = ["phi1", "phi2", "phi1d", "rst", "dacn", "dacp"]  # nmos gates, nearest the nmos row
-UPPER = ["dacnb", "dacpb", "rstb", "phi1db", "phi2b", "phi1b"]  # pmos gates, nearest the pmos row
+LOWER = ["phi1", "phi2", "phi1d", "rst", "dacn"]  # nmos gates, nearest the nmos row; dacp shares dacn's
+UPPER = ["dacpb", "rstb", "phi1db", "phi2b", "phi1b"]  # pmos gates, nearest the pmos row; dacnb with dacpb
 PORTS = ("inp inn refp outp outn dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db "
          "rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss").split()
 X_EDGE = 83.2
+# The inputs leave straight down from their switches to the cell's lower edge and take no track: along the
+# channel a step on them couples into the gates and bias lines that the integrator holds.
+BELOW = ("inp", "inn")
+Y_EDGE = Y_N - 8.0 - 0.65  # lower edge of the widest devices' gate bars
+# The sampling switch's own pins couple each input to its top plate, and an input step then kicks the
+# integrator through cs1 while the switch is open. Under the strip each top plate runs a tail beside the
+# other side's input, so that input's opposite step takes the charge back: a p tail over the inn line, a
+# n tail, lower down, over the inp line. The lengths make the other input's coupling 0.25 fF the larger
+# on the extraction, which also takes back what the inputs put on qp, bp and vg where they cross the
+# channel; the settle deck's error after the step was least from 0.13 to 0.4 fF.
+TAIL = {"p": (Y_EDGE - 0.5, 15.9), "n": (Y_EDGE - 2.5, 20.8)}  # row and length of each side's tail
+Y_BOTTOM = Y_EDGE - 3.1  # the cell's lower edge, where the inputs' ports are
+# The pins of the sense node, the hold node and the inverters' gates reach their tracks on metal5, away
+# from the metal2 pins beside them (the other side of each switch) and with less to the substrate.
+HIGH = ("m", "xip.gn", "xip.gp", "xin.gn", "xin.gp", "vcf")
+# nets that keep the tracks beside them free over their span
+QUIET = {"m", "vcf", "od", "os", "rfp", "rfn", "bp", "bn", "outp", "outn", "vgp", "vgn", "~gn", "~gp"}
 
 
 def track_y(k):
     return Y_C + 0.3 + 0.6 * k
 
 
-PAIRS = {"vgp": "vgn", "outp": "outn", "tp": "tn", "bp": "bn", "qp": "qn", "rfp": "rfn", "inp": "inn"}
+PAIRS = {"vgp": "vgn", "outp": "outn", "tp": "tn", "bp": "bn", "qp": "qn", "rfp": "rfn", "dacn": "dacp",
+         "dacpb": "dacnb"}
+RIGHT = ("outn", "dacp", "dacnb")  # ports of the n half's own nets, at the right edge
+
+
+def mirror(net):
+    """the n half's net for a p half's net and the reverse; a net of the axis is its own"""
+    both = {**PAIRS, **{m: p for p, m in PAIRS.items()}}
+    if net[:4] in ("xip.", "xin."):
+        return ("xin." if net[:4] == "xip." else "xip.") + net[4:]
+    return both.get(net, net)
 
 
 def assign_tracks():
@@ -453,13 +483,22 @@ def assign_tracks():
     packed between, those reached only from the nmos row lowest; a p net and its mirror share a track"""
     spans = {}
     for net, x, *_ in stubs + trunks:
+        if net in BELOW:
+            continue
         a, b = spans.get(net, (x, x))
         spans[net] = (min(a, x), max(b, x))
     for net in PORTS:
         if net in spans:
             a, b = spans[net]
-            spans[net] = (a, X_EDGE) if net in ("inn", "outn") else (-X_EDGE, b)
+            spans[net] = (a, X_EDGE) if net in RIGHT else (-X_EDGE, b)
+    # The channel is drawn mirror-symmetric, a p net's track and neighbours as its n partner's: each span
+    # takes its mirror image (its partner's, for a pair), so no line couples more to one side than the other.
+    for net, (a, b) in list(spans.items()):
+        other = mirror(net)
+        c, d = spans[other] if other in spans else (a, b)
+        spans[net] = (min(a, -d), max(b, -c))
     track = {net: k for k, net in enumerate(LOWER)}
+    track["dacp"] = track["dacn"]
     track["vss"] = len(LOWER)
     reach = {}
     for net, x, y, row in stubs:
@@ -469,37 +508,56 @@ def assign_tracks():
         r = reach.get(net, set())
         return 0 if r == {"n"} else 2 if r == {"p"} else 1
 
-    def partner(net):
-        m = PAIRS.get(net) or ("xin." + net[4:] if net.startswith("xip.") else None)
-        if m in spans:
-            (a, b), (a2, b2) = spans[net], spans[m]
-            if b + 1.0 < a2 or b2 + 1.0 < a:
-                return m
-        return None
+    def quiet(net):
+        return net in QUIET or net.startswith("xi") and "~" + net[4:] in QUIET
+
+    def apart(span, other):
+        return span[1] + 1.0 < other[0] or other[1] + 1.0 < span[0]
+
+    def free(k, g):
+        if not all(apart(spans[g], o) for o in rows.get(k, [])):
+            return False
+        return all(apart(spans[g], o) for j in (k - 1, k + 1) for o in rows.get(j, [])
+                   if quiet(g) or o[2])
 
     rows = {}
     first = len(LOWER) + 1
-    analog = [m for m in spans if m not in track and m not in UPPER and m != "vdd"]
+    analog = [m for m in spans if m not in track and m not in UPPER + ["dacnb", "vdd"]]
     floor = {0: 0}
     for net in sorted(analog, key=lambda m: (band(m), spans[m][0])):
         if net in track:
             continue
         if band(net) not in floor:
-            floor[band(net)] = len(rows)
-        group = [net] + ([partner(net)] if partner(net) and partner(net) not in track else [])
+            floor[band(net)] = max(rows) + 1
+        # a pair shares a track where it can; a pair that meets on the axis takes two tracks side by side
+        other = mirror(net)
+        group = [(net, 0)]
+        if other != net and other in spans and other not in track:
+            group.append((other, 0 if apart(spans[net], spans[other]) else 1))
         k = floor[band(net)]
-        while any(not (b + 1.0 < a2 or b2 + 1.0 < a) for a, b in (spans[g] for g in group)
-                  for a2, b2 in rows.get(k, [])):
+        while not all(free(k + j, g) for g, j in group):
             k += 1
-        for g in group:
-            rows.setdefault(k, []).append(spans[g])
-            track[g] = first + k
-    track["vdd"] = first + len(rows)
+        for g, j in group:
+            rows.setdefault(k + j, []).append((*spans[g], quiet(g)))
+            track[g] = first + k + j
+    track["vdd"] = first + max(rows) + 1
     for k, net in enumerate(UPPER):
         track[net] = track["vdd"] + 1 + k
+    track["dacnb"] = track["dacpb"]
     if max(track.values()) >= TRACKS:
         raise SystemExit(f"the channel needs {max(track.values()) + 1} tracks, it has {TRACKS}")
     return track, spans
+
+
+def stack(x, y, net, pin=True):
+    """vias up to metal5 at a pin (from metal2) or on a track (from metal3), pads up to the least area"""
+    if pin:
+        via23(x, y, net)
+        box("m2", x - 0.1, y - 0.375, x + 0.1, y + 0.375, net)
+        box("m3", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
+    via34(x, y, net)
+    via45(x, y, net)
+    box("m4", x - 0.15, y - 0.25, x + 0.15, y + 0.25, net)
 
 
 def draw_channel(track, spans):
@@ -507,12 +565,25 @@ def draw_channel(track, spans):
         y = track_y(track[net])
         hline("m3", y, max(a - 0.3, -X_EDGE), min(b + 0.3, X_EDGE), 0.3, net)
     for net, x, y, row in stubs:
+        if net in BELOW:
+            if row == "n":
+                vline("m2", x, Y_BOTTOM, y + 0.145, 0.2, net)
+            # over the channel on metal5, well above the switch's other pin and the tracks
+            stack(x, y, net)
+            if row == "p":
+                vline("m5", x, Y_N + 0.35, y, WIRE, net)
+            continue
         yt = track_y(track[net])
+        if net in HIGH and all(abs(x - tx) > 0.6 for other, tx, ty in trunks):  # clear of capacitor trunks
+            stack(x, y, net)
+            stack(x, yt, net, pin=False)
+            vline("m5", x, min(y, yt), max(y, yt), WIRE, net)
+            continue
         vline("m2", x, min(y, yt) - 0.145, max(y, yt) + 0.145, 0.2, net)
         via23(x, yt, net)
     for net, x, y in trunks:
         yt = track_y(track[net])
-        vline("m4", x, yt - 0.15, y + 0.15, 0.3, net)
+        vline("m4", x, yt - 0.15, y + 0.15, WIRE, net)
         via34(x, yt, net)
 
 
@@ -526,11 +597,32 @@ def label(layer, x, y, text, pin=None):
     top.shapes(ly.layer(*TEXT[layer])).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
+def draw_tails():
+    pins = {net: x for net, x, y, row in stubs if net in BELOW and row == "n"}
+    for side, s, other in (("p", -1, "inn"), ("n", 1, "inp")):
+        y, length = TAIL[side]
+        plate = "t" + side
+        # the top plate's pin nearest the axis, the dac's
+        xt = min((x for net, x, yp, row in stubs if net == plate and row == "n"), key=abs)
+        vline("m2", xt, y - 0.1, Y_N + 0.35, 0.2, plate)
+        via23(xt, y, plate)
+        hline("m3", y, xt, xt - s * length, WIRE, plate)
+        # the other input's line, from its own port line to just past the tail
+        xo = pins[other]
+        hline("m3", y - 0.5, xt + s * 0.3, xo, WIRE, other)
+        via23(xo, y - 0.5, other)
+
+
 def draw_ports(track):
+    for net in BELOW:
+        x = next(x for other, x, y, row in stubs if other == net)
+        label("m2", x, Y_BOTTOM + 0.5, net, db.DBox(x - 0.1, Y_BOTTOM, x + 0.1, Y_BOTTOM + 1.0))
     for net in PORTS:
+        if net in BELOW:
+            continue
         if net in track:
             y = track_y(track[net])
-            x1 = X_EDGE - 1.0 if net in ("inn", "outn") else -X_EDGE
+            x1 = X_EDGE - 1.0 if net in RIGHT else -X_EDGE
         else:  # ports with nothing inside: a stub of metal at the left edge
             y = 2.0 + 0.8 * ["phi2d", "phi2db"].index(net)
             hline("m3", y, -X_EDGE, -X_EDGE + 2.0, 0.3, net)
@@ -571,6 +663,7 @@ def main():
     draw_lanes()
     track, spans = assign_tracks()
     draw_channel(track, spans)
+    draw_tails()
     draw_ports(track)
     # one well over the pmos row
     box("nwell", X_LEFT, Y_P - 0.6, -X_LEFT, Y_P + 9.3)
