@@ -2,12 +2,15 @@
 
 .subckt int2_net inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf
-* sampling caps: bottom plates shorted in phi1, top plates shorted in phi2, so only x1's difference moves charge
+* sampling caps: bottom plates on vcm in phi1, top plates shorted in phi2, so only x1's difference moves charge
+* tie the bottom plates to vcm, not to each other: shorted, the caps' common mode had no reference, kept what
+* the operating point left (0.36 v at ss and 85 c) and bled it onto the virtual grounds for about 50 cycles
 xcsp bp tp cap_cmim w=8.1u l=8.1u  $ cs2 = 0.1 pf
 xcsn bn tn cap_cmim w=8.1u l=8.1u
 xs1 tp inp phi1d phi1db vdd vss tgate wn=0.5u wp=1u  $ ~100 kohm at mid-rail at ss_cold: 10 ns on cs2
 xs2 tn inn phi1d phi1db vdd vss tgate wn=0.5u wp=1u
-xs3 bp bn phi1 phi1b vdd vss tgate wn=0.5u wp=1u
+xs3 bp vcm phi1 phi1b vdd vss tgate wn=0.5u wp=1u  $ opens before xs1, so its injection does not depend on x1
+xs7 bn vcm phi1 phi1b vdd vss tgate wn=0.5u wp=1u
 xs4 bp vgp phi2 phi2b vdd vss tgate wn=0.5u wp=1u
 xs5 bn vgn phi2 phi2b vdd vss tgate wn=0.5u wp=1u
 xs6 tp tn phi2d phi2db vdd vss tgate wn=0.5u wp=1u
@@ -36,8 +39,12 @@ xm6 rfn m phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
 xm7 rfp outp phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 xm8 rfn outn phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 xm9 m vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the sense node during reset
-xo1 vcf m os vss sg13_lv_nmos w=1u l=6u  $ as int1
-xo2 od vcm os vss sg13_lv_nmos w=1u l=6u  $ as int1
+xo1 drain1 m os vss sg13_lv_nmos w=1u l=6u  $ as int1
+xo2 drain2 vcm os vss sg13_lv_nmos w=1u l=6u  $ as int1
+* cascode the pair: vcf and od sit up to 0.15 v apart, which through the pair's drain conductance left a
+* 3 to 4 mv offset at ss, most of the output common mode's 5 mv band
+xo6 vcf vcm drain1 vss sg13_lv_nmos w=20u l=0.5u  $ weak inversion: 0.2 v under vcm keeps the pair saturated
+xo7 od vcm drain2 vss sg13_lv_nmos w=20u l=0.5u  $ as xo6
 xo3 os vbns vss vss sg13_lv_nmos w=2u l=2u  $ as int1: one transconductor size serves both loops
 xo4 od od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ as int1
 xo5 vcf od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ as int1
