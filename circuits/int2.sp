@@ -22,9 +22,11 @@ xr1 vgp outp rst rstb vdd vss tgate wn=0.5u wp=1u  $ reset has 32 cycles
 xr2 vgn outn rst rstb vdd vss tgate wn=0.5u wp=1u
 
 * common mode as in int1 (R13, R15, R16): ccm drains each virtual ground, the cmfb integrates onto vcf
-xcqp qp vss cap_cmim w=3.6u l=3.6u  $ ccm2 = 20 ff: kq = ccm2/ci2 = 0.08 (0.2 cs2, R17)
-xcqn qn vss cap_cmim w=3.6u l=3.6u
-xq1 qp vcm phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u  $ minimum: 20 ff
+* ccm2 drains with the cs2 top plates' parasitic in series with cs2 (about 10 ff), so together they
+* remove about 0.09 of ci2's common-mode error a cycle; 20 ff alone rang to 14 cycles at ff_hot
+xcqp qp vss cap_cmim w=2.9u l=2.9u  $ ccm2 = 13 ff
+xcqn qn vss cap_cmim w=2.9u l=2.9u
+xq1 qp vcm phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u  $ minimum: 13 ff
 xq2 qn vcm phi1 phi1b vdd vss tgate wn=0.3u wp=0.6u
 xq3 qp vgp phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
 xq4 qn vgn phi2 phi2b vdd vss tgate wn=0.3u wp=0.6u
@@ -43,7 +45,7 @@ xo1 drain1 m os vss sg13_lv_nmos w=1u l=6u  $ as int1
 xo2 drain2 vcm os vss sg13_lv_nmos w=1u l=6u  $ as int1
 * cascode the pair: vcf and od sit up to 0.15 v apart, which through the pair's drain conductance left a
 * 3 to 4 mv offset at ss, most of the output common mode's 5 mv band
-xo6 vcf vcm drain1 vss sg13_lv_nmos w=20u l=0.5u  $ weak inversion: 0.2 v under vcm keeps the pair saturated
+xo6 vcf vcm drain1 vss sg13_lv_nmos w=20u l=0.5u  $ wide: source 0.12 to 0.3 v under vcm, so the pair keeps 0.19 v
 xo7 od vcm drain2 vss sg13_lv_nmos w=20u l=0.5u  $ as xo6
 xo3 os vbns vss vss sg13_lv_nmos w=2u l=2u  $ as int1: one transconductor size serves both loops
 xo4 od od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ as int1
