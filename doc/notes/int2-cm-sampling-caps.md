@@ -89,3 +89,9 @@ four were not rerun there.
 `signoff sim signoff/watdsm.toml settle --corner ss_cold --samples 0` (int2 is its load) read
 t_settle_ns 242.07 before (468bd27) and 242.06 after (066d7d8), both over the row's 90 ns: the miss
 is there without this change.
+
+`signoff sim signoff/watdsm.toml dcmean --corner tt --samples 0 --at dc_fs=0.5` read err_fs 0.00048
+and p_uw 105.7 before (468bd27) and err_fs 0.00048 and p_uw 105.6 after (066d7d8). After the fix the
+first transient stopped at 14.18 us ('timestep too small', 5e-21 s, cause unrecorded) and completed
+on the bench's xtrtol retry; before it completed on the first try. The other inputs and corners of
+dcmean were not run.
