@@ -7,8 +7,9 @@ output common mode settling toward -4.4 mV from VDD/2 (int2-cm-hot-low-supply.md
 ## Cause
 
 Two faults, found on a scratch copy of the cm deck from the stab2 run folder (commit 468bd27,
-schematic), with 0 V sources in series with every branch on int2's virtual grounds and the virtual
-grounds, Ccm2, Cs2 plates, vcf and the sense node written out every cycle.
+schematic), with 0 V sources between int2's virtual grounds and Ccm2's, Cs2's and Ci2's switches or
+plates, the reset switch and the inverters, and the virtual grounds, Ccm2, Cs2's plates, vcf and the
+sense node written out every cycle.
 
 The sampling caps' common mode had no reference. Cs2's bottom plates were shorted to each other in
 phi1 and its top plates to each other in phi2, so in each phase one side of the pair floats and the
