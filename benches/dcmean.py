@@ -1,5 +1,6 @@
 """Whole modulator on transistors at one dc input (SIGNOFF_DC_FS), one ngspice thread."""
 
+import math
 import os
 import shutil
 import sys
@@ -10,11 +11,25 @@ from watdsm.bitstream import MeasureError, dout_bits, mean_power, read_table, tr
 COLUMNS = ["clk", "dout", "ready", "i_vdd", "i_vrefp"]
 
 
-def measure():
+def number(name, default):
+    """An optional corner parameter from the environment; one that is set must be a finite number."""
+    text = os.environ.get(name)
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not a finite number: {text!r}")
+    return value
+
+
+def measure(vrefp):
     time, data = read_table(FOLDER / "dcmean.txt", COLUMNS)
     bits, samples = dout_bits(time, data["clk"], data["dout"], data["ready"], VDD)
     period = samples[1] - samples[0]
-    power = mean_power(time, [data["i_vdd"], data["i_vrefp"]], [VDD, VDD],
+    power = mean_power(time, [data["i_vdd"], data["i_vrefp"]], [VDD, vrefp],
                        samples[0] - period / 2, samples[-1] + period / 2)
     mean = triangular_mean(bits)
     print(f"# bits {''.join(map(str, bits))}")
@@ -28,11 +43,21 @@ def main():
         print("# dcmean failed: SIGNOFF_DC_FS is not set to a number")
         return 1
     try:
+        vrefp = number("SIGNOFF_VREFP", VDD)
+        offset = number("SIGNOFF_VICM_OFFSET", 0.0)
+    except ValueError as failure:
+        print(f"# dcmean failed: {failure}")
+        return 1
+    if vrefp <= 0:
+        print(f"# dcmean failed: SIGNOFF_VREFP must be above 0 V, not {vrefp}")
+        return 1
+    try:
         code = trimmed_code("dcmean")
         shutil.copy(ROOT / "build" / "rtl" / "dsm_ctrl.vvp", FOLDER / "dsm_ctrl.vvp")
         name = "dcmean"
-        finish(name, start(name, deck(name, bench_body(name), params={"uin": uin, **code_params(code)})))
-        mean, power = measure()
+        params = {"uin": uin, "vref_board": vrefp, "vicm_offset": offset, **code_params(code)}
+        finish(name, start(name, deck(name, bench_body(name), params=params)))
+        mean, power = measure(vrefp)
     except (SimulationError, MeasureError, TrimError) as failure:
         print(f"# dcmean failed: {failure}")
         return 1

@@ -9,11 +9,11 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 * vrefp tied to the supply, as vdd is: a resistive pin stalled ngspice ('timestep too small' at node
 * vrefp) when the dac switches opened
-vrefp vrefp 0 {vdd}
+vrefp vrefp 0 {vref_board}
 
-* input at uin of full scale (vrefp - vss, differential peak) about vdd/2, through 1 kohm each
-vinp vinp_s 0 {vdd/2 + uin*vdd/2}
-vinn vinn_s 0 {vdd/2 - uin*vdd/2}
+* input at uin of full scale (vrefp - vss, differential peak) about vdd/2 + vicm_offset, through 1 kohm each
+vinp vinp_s 0 {vdd/2 + vicm_offset + uin*vref_board/2}
+vinn vinn_s 0 {vdd/2 + vicm_offset - uin*vref_board/2}
 rinp vinp_s vinp 1k
 rinn vinn_s vinn 1k
 
