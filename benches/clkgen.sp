@@ -36,6 +36,10 @@ xl7b phi2d_55 vss cparasitic c=300f
 xl8b phi2db_55 vss cparasitic c=300f
 xl9b phic_55 vss cparasitic c=300f
 
+* test currents for the output resistance, off in the transient
+itesth phi2_45 vss dc 0
+itestl phi1_45 vss dc 0
+
 .option method=gear reltol=1e-4
 
 .control
@@ -169,5 +173,25 @@ echo "delay2_ns = $&delay2"
 echo "edge_ns = $&edge"
 echo "skew_ns = $&skew"
 echo "clk_p_uw = $&power"
+
+* output resistance of the 8u/4u final stage, high (phi2) and low (phi1), from two operating points
+* with clk held low: 50 uA drawn from phi2 and pushed into phi1
+* (the first point's values are carried as strings: the second op opens a new plot)
+op
+let vhigh0 = v(phi2_45)
+let vlow0 = v(phi1_45)
+set vhigh = "$&vhigh0"
+set vlow = "$&vlow0"
+alter @itesth[dc] = 50u
+alter @itestl[dc] = -50u
+op
+let rout_high_ohm = ($vhigh - v(phi2_45))/50u
+let rout_low_ohm = (v(phi1_45) - $vlow)/50u
+if ($vhigh < 0.9*v(vdd_45)) or ($vlow > 0.1*v(vdd_45))
+  let rout_high_ohm = 999
+  let rout_low_ohm = 999
+end
+echo "rout_high_ohm = $&rout_high_ohm"
+echo "rout_low_ohm = $&rout_low_ohm"
 .endc
 .end
