@@ -1,9 +1,11 @@
 common-mode loops of both integrators: 100 mv of common-mode charge on all four integrating caps, and a constant leak
 vdd vdd 0 {vdd}
 vss vss 0 0
-* vrefp tied to the supply, as vdd is: a resistive pin stalled ngspice ('timestep too small' at node
-* vrefp) when the dac switches opened
-vrefp vrefp 0 {vdd}
+* reference as a board feeds it: the reference through the usual 100 ohm and 1 uf filter, the capacitor
+* at the pin (16 khz corner); the package between them is not modelled
+vref vref_s 0 {vdd}
+rref vref_s vrefp 100
+cref vrefp 0 1u
 ven en 0 {vdd}
 vt0 trim0 0 {trim0*vdd}
 vt1 trim1 0 {trim1*vdd}

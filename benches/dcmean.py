@@ -6,9 +6,10 @@ import shutil
 import sys
 
 from spice import ROOT, SimulationError, TrimError, FOLDER, VDD, bench_body, code_params, deck, finish, start, trimmed_code
-from watdsm.bitstream import MeasureError, dout_bits, mean_power, read_table, triangular_mean
+from watdsm.bitstream import (MeasureError, crossings, dout_bits, largest_droop, mean_power, read_table,
+                              triangular_mean)
 
-COLUMNS = ["clk", "dout", "ready", "i_vdd", "i_vrefp"]
+COLUMNS = ["clk", "dout", "ready", "i_vdd", "i_vref", "vrefp"]
 
 
 def number(name, default):
@@ -29,11 +30,13 @@ def measure(vrefp):
     time, data = read_table(FOLDER / "dcmean.txt", COLUMNS)
     bits, samples = dout_bits(time, data["clk"], data["dout"], data["ready"], VDD)
     period = samples[1] - samples[0]
-    power = mean_power(time, [data["i_vdd"], data["i_vrefp"]], [VDD, vrefp],
+    power = mean_power(time, [data["i_vdd"], data["i_vref"]], [VDD, vrefp],
                        samples[0] - period / 2, samples[-1] + period / 2)
+    rises = crossings(time, data["clk"], VDD / 2, rising=True)
+    droop = largest_droop(time, data["vrefp"], rises[(rises > samples[0] - period) & (rises < samples[-1])])
     mean = triangular_mean(bits)
     print(f"# bits {''.join(map(str, bits))}")
-    return mean, power
+    return mean, power, droop
 
 
 def main():
@@ -57,7 +60,7 @@ def main():
         name = "dcmean"
         params = {"uin": uin, "vref_board": vrefp, "vicm_offset": offset, **code_params(code)}
         finish(name, start(name, deck(name, bench_body(name), params=params)))
-        mean, power = measure(vrefp)
+        mean, power, droop = measure(vrefp)
     except (SimulationError, MeasureError, TrimError) as failure:
         print(f"# dcmean failed: {failure}")
         return 1
@@ -65,6 +68,7 @@ def main():
     print(f"mean_fs = {mean:+.5f}")
     print(f"err_fs = {abs(mean - uin):.5f}")
     print(f"p_uw = {power * 1e6:.2f}")
+    print(f"vref_droop_mv = {droop * 1e3:.4f}")
     return 0
 
 

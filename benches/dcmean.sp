@@ -7,9 +7,11 @@ whole modulator at a dc input, from en rising at t = 0 on a steady supply
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-* vrefp tied to the supply, as vdd is: a resistive pin stalled ngspice ('timestep too small' at node
-* vrefp) when the dac switches opened
-vrefp vrefp 0 {vref_board}
+* reference as a board feeds it: the reference through the usual 100 ohm and 1 uf filter, the capacitor
+* at the pin (16 khz corner); the package between them is not modelled
+vref vref_s 0 {vref_board}
+rref vref_s vrefp 100
+cref vrefp 0 1u
 
 * input at uin of full scale (vrefp - vss, differential peak) about vdd/2 + vicm_offset, through 1 kohm each
 vinp vinp_s 0 {vdd/2 + vicm_offset + uin*vref_board/2}
@@ -49,10 +51,10 @@ xld2 ready vss cparasitic c=50f
 set num_threads=1
 * operating point: gmin and source stepping, then a 10 us pseudo-transient in 10 ns steps
 optran 1 1 1 10n 10u 0
-save v(clk) v(dout) v(ready) i(vdd) i(vrefp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
+save v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
 * the step is capped at 4 ns on purpose: 0.2 ns is only the output resolution
 tran 0.2n 38.6u 0 4n
-wrdata dcmean.txt v(clk) v(dout) v(ready) i(vdd) i(vrefp)
+wrdata dcmean.txt v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp)
 wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
 .endc
 .end

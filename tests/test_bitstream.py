@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from watdsm.bitstream import MeasureError, crossings, dout_bits, mean_power, read_table, triangular_mean
+from watdsm.bitstream import (MeasureError, crossings, dout_bits, largest_droop, mean_power, read_table,
+                              triangular_mean)
 
 
 def test_triangular_mean_known_answers():
@@ -77,3 +78,31 @@ def test_read_table_checks_shape(tmp_path):
         read_table(bad, ["a"])
     with pytest.raises(MeasureError):
         read_table(tmp_path / "missing.txt", ["a"])
+
+
+def test_largest_droop_known_answer():
+    time = np.linspace(0, 4, 401)
+    signal = np.full_like(time, 1.2)
+    signal[(time > 0.5) & (time < 0.6)] = 1.19
+    signal[(time > 2.5) & (time < 2.6)] = 1.17
+    assert largest_droop(time, signal, [0, 1, 2, 3, 4]) == pytest.approx(0.03)
+    assert largest_droop(time, signal, [0, 1, 2]) == pytest.approx(0.01)
+
+
+def test_largest_droop_from_each_cycle_start():
+    time = np.linspace(0, 2, 201)
+    signal = np.where(time < 1, 1.2, 1.1)
+    signal[(time > 1.4) & (time < 1.5)] = 1.08
+    assert largest_droop(time, signal, [1, 2]) == pytest.approx(0.02)
+
+
+def test_largest_droop_rejects_garbage():
+    time = np.linspace(0, 2, 21)
+    with pytest.raises(MeasureError):
+        largest_droop(time, np.full(20, 1.2), [0, 1])
+    with pytest.raises(MeasureError):
+        largest_droop(time, np.where(time > 1, np.nan, 1.2), [0, 1])
+    with pytest.raises(MeasureError):
+        largest_droop(time, np.full_like(time, 1.2), [0])
+    with pytest.raises(MeasureError):
+        largest_droop(time, np.full_like(time, 1.2), [1, 3])

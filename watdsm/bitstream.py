@@ -60,3 +60,24 @@ def mean_power(time, currents, volts, start, stop):
         raise MeasureError("power window holds no samples")
     power = -sum(current * volt for current, volt in zip(currents, volts))
     return float(np.trapezoid(power[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def largest_droop(time, signal, starts):
+    """Largest fall of a signal below its value at the start of a cycle, over the cycles between starts."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if time.shape != signal.shape or time.size < 2 or starts.size < 2:
+        raise MeasureError("droop needs a signal with its time points and at least two cycle starts")
+    if not (np.isfinite(time).all() and np.isfinite(signal).all() and np.isfinite(starts).all()):
+        raise MeasureError("droop input holds a value that is not a finite number")
+    if (np.diff(time) < 0).any() or (np.diff(starts) <= 0).any():
+        raise MeasureError("droop input time runs backwards")
+    if starts[0] < time[0] or starts[-1] > time[-1]:
+        raise MeasureError("cycle starts lie outside the signal's time")
+    drops = []
+    for begin, end in zip(starts[:-1], starts[1:]):
+        inside = (time > begin) & (time < end)
+        lowest = min(np.interp([begin, end], time, signal).min(), signal[inside].min(initial=np.inf))
+        drops.append(np.interp(begin, time, signal) - lowest)
+    return float(max(drops))
