@@ -7,11 +7,12 @@ whole modulator at a dc input, from en rising at t = 0 on a steady supply
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-* reference as a board feeds it: the reference through the usual 100 ohm and 1 uf filter, the capacitor
-* at the pin (16 khz corner); the package between them is not modelled
+* reference as a board feeds it: a buffer's output through a 10 ohm isolation resistor, 100 nf ceramic at
+* the pin; the package between them is not modelled. a larger rc would not charge in the 10 us
+* pseudo-transient that stands in for a failed operating point
 vref vref_s 0 {vref_board}
-rref vref_s vrefp 100
-cref vrefp 0 1u
+rref vref_s vrefp 10
+cref vrefp 0 100n
 
 * input at uin of full scale (vrefp - vss, differential peak) about vdd/2 + vicm_offset, through 1 kohm each
 vinp vinp_s 0 {vdd/2 + vicm_offset + uin*vref_board/2}

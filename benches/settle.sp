@@ -1,11 +1,12 @@
 first integrator settling on the largest step in use, then on a full-scale step, then the dc sign
 vdd vdd 0 {vdd}
 vss vss 0 0
-* reference as a board feeds it: the reference through the usual 100 ohm and 1 uf filter, the capacitor
-* at the pin (16 khz corner); the package between them is not modelled
+* reference as a board feeds it: a buffer's output through a 10 ohm isolation resistor, 100 nf ceramic at
+* the pin; the package between them is not modelled. a larger rc would not charge in the 10 us
+* pseudo-transient that stands in for a failed operating point
 vref vref_s 0 {vdd}
-rref vref_s vrefp 100
-cref vrefp 0 1u
+rref vref_s vrefp 10
+cref vrefp 0 100n
 ven en 0 {vdd}
 vt0 trim0 0 {trim0*vdd}
 vt1 trim1 0 {trim1*vdd}
