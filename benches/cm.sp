@@ -16,20 +16,30 @@ vimon imon 0 {vdd/2}
 xbias en trim0 trim1 trim2 trim3 imon bias_ok vgnr vgpr vbns vbps vbnc vbpc vdd vss bias
 xvcm en vcm vdd vss vcm
 
-* ideal two-phase clock, 5.12 mhz: phi2 high from the start of each cycle (so the operating point has the
-* sampling caps' bottom plates on the virtual grounds and the dac switches closed), phi1 in the second half;
+* two-phase clock from sources, 5.12 mhz: phi2 high from the start of each cycle (so the operating point has
+* the sampling caps' bottom plates on the virtual grounds and the dac switches closed), phi1 in the second half;
 * 2 ns of non-overlap and 1.5 ns of delay for phi1d and phi2d, as clkgen gives over corners (its own bench
 * holds them). this bench judges the common-mode loops, so it leaves out clkgen's and the comparator's 140
 * devices and their sub-ns edges
-.param tc=195.3125n th={tc/2} tr=0.3n
-vp2 phi2 0 pulse({vdd} 0 {th-2n-tr/2} {tr} {tr} {th+2n-tr} {tc})
-vp2b phi2b 0 pulse(0 {vdd} {th-2n-tr/2} {tr} {tr} {th+2n-tr} {tc})
-vp2d phi2d 0 pulse({vdd} 0 {th-0.5n-tr/2} {tr} {tr} {th+2n-tr} {tc})
-vp2db phi2db 0 pulse(0 {vdd} {th-0.5n-tr/2} {tr} {tr} {th+2n-tr} {tc})
-vp1 phi1 0 pulse(0 {vdd} {th-tr/2} {tr} {tr} {th-2n-tr} {tc})
-vp1b phi1b 0 pulse({vdd} 0 {th-tr/2} {tr} {tr} {th-2n-tr} {tc})
-vp1d phi1d 0 pulse(0 {vdd} {th+1.5n-tr/2} {tr} {tr} {th-2n-tr} {tc})
-vp1db phi1db 0 pulse({vdd} 0 {th+1.5n-tr/2} {tr} {tr} {th-2n-tr} {tc})
+* each phase through 285 ohm, the largest output resistance of clkgen's final stage on its bench (pulling
+* high at ss_cold; 166 to 285 ohm over the three corners)
+.param tc=195.3125n th={tc/2} tr=0.3n rphase=285
+vp2 phi2_s 0 pulse({vdd} 0 {th-2n-tr/2} {tr} {tr} {th+2n-tr} {tc})
+vp2b phi2b_s 0 pulse(0 {vdd} {th-2n-tr/2} {tr} {tr} {th+2n-tr} {tc})
+vp2d phi2d_s 0 pulse({vdd} 0 {th-0.5n-tr/2} {tr} {tr} {th+2n-tr} {tc})
+vp2db phi2db_s 0 pulse(0 {vdd} {th-0.5n-tr/2} {tr} {tr} {th+2n-tr} {tc})
+vp1 phi1_s 0 pulse(0 {vdd} {th-tr/2} {tr} {tr} {th-2n-tr} {tc})
+vp1b phi1b_s 0 pulse({vdd} 0 {th-tr/2} {tr} {tr} {th-2n-tr} {tc})
+vp1d phi1d_s 0 pulse(0 {vdd} {th+1.5n-tr/2} {tr} {tr} {th-2n-tr} {tc})
+vp1db phi1db_s 0 pulse({vdd} 0 {th+1.5n-tr/2} {tr} {tr} {th-2n-tr} {tc})
+rp2 phi2_s phi2 {rphase}
+rp2b phi2b_s phi2b {rphase}
+rp2d phi2d_s phi2d {rphase}
+rp2db phi2db_s phi2db {rphase}
+rp1 phi1_s phi1 {rphase}
+rp1b phi1b_s phi1b {rphase}
+rp1d phi1d_s phi1d {rphase}
+rp1db phi1db_s phi1db {rphase}
 
 * zero input; the decision runs +1, -1, -1, +1 from the first cycle after reset (cycles 0 and 1 mod 4 are
 * +1), so x1 steps through -1, 0, +1, 0 and neither integrator ramps; the dac switches close on phi2d as
@@ -37,10 +47,16 @@ vp1db phi1db 0 pulse({vdd} 0 {th+1.5n-tr/2} {tr} {tr} {th-2n-tr} {tc})
 rup vinp vcm 1k
 run vinn vcm 1k
 vsel sel 0 pulse(1 0 {2*tc-10n} 0.1n 0.1n {2*tc-0.2n} {4*tc})
-bdp dacp 0 v = v(phi2d)*v(sel)
-bdpb dacpb 0 v = {vdd} - v(phi2d)*v(sel)
-bdn dacn 0 v = v(phi2d)*(1 - v(sel))
-bdnb dacnb 0 v = {vdd} - v(phi2d)*(1 - v(sel))
+* the dac selects come from the comparator's 1u/2u inverters, a quarter of clkgen's final stage, so each
+* goes through four times its resistance
+bdp dacp_s 0 v = v(phi2d)*v(sel)
+bdpb dacpb_s 0 v = {vdd} - v(phi2d)*v(sel)
+bdn dacn_s 0 v = v(phi2d)*(1 - v(sel))
+bdnb dacnb_s 0 v = {vdd} - v(phi2d)*(1 - v(sel))
+rdp dacp_s dacp {4*rphase}
+rdpb dacpb_s dacpb {4*rphase}
+rdn dacn_s dacn {4*rphase}
+rdnb dacnb_s dacnb {4*rphase}
 
 * reset released after the operating point and four and a half cycles
 vrst rst_s 0 pwl(0 {vdd} 0.9u {vdd} 0.9003u 0)
