@@ -33,11 +33,13 @@ vt2 trim2 0 {trim2*vdd}
 vt3 trim3 0 {trim3*vdd}
 vimon imon 0 {vdd/2}
 
-* breakpoints from 2.5 to 8 ns after each clk rise, where phi1 rises: runs that reached that edge
-* with a long step stopped on 'timestep too small' (doc/notes/sim-phi1-breakpoints.md); the source
+* breakpoints from 2.5 to 8 ns after each clk rise, where phi1 rises, and from 0.75 to 1.5 ns after each
+* clk fall, where the comparator decides: a first newton try that meets either event in one long step
+* can end in nan, and ngspice starts every shorter try from it (doc/notes/sim-nan-retry.md); the source
 * drives only its own resistor
 vbrk brk 0 pwl(0 0 20n 0 22.5n 1m 23n 0m 23.5n 1m 24n 0m 24.5n 1m 25n 0m
-+ 25.5n 1m 26n 0m 26.5n 1m 27n 0m 27.5n 1m 28n 0m 215.3125n 0) r=20n
++ 25.5n 1m 26n 0m 26.5n 1m 27n 0m 27.5n 1m 28n 0m 118.53125n 1m 118.78125n 0m 118.90625n 1m
++ 119.03125n 0m 119.15625n 1m 215.3125n 0) r=20n
 rbrk brk 0 1k
 
 xdut vinp vinn vrefp clk en trim0 trim1 trim2 trim3 imon dout ready vdd vss watdsm
@@ -46,15 +48,17 @@ xld2 ready vss cparasitic c=50f
 
 * rshunt: 1 tohm from every node to ground, far below any leakage that matters here, gives the
 * powered-down operating point (en low at t = 0) and nodes behind open switches a defined value;
-* xtrtol 7 keeps the truncation-error factor that the logic's xspice devices would lower to 1
-.option method=trap reltol=1e-3 rshunt=1e12 xtrtol=7
+* xtrtol 7 keeps the truncation-error factor that the logic's xspice devices would lower to 1; klu
+* solves each step in less time than the default solver (this deck has no noise analysis, which klu breaks)
+.option method=trap reltol=1e-3 rshunt=1e12 xtrtol=7 klu
 .control
 set num_threads=1
 * operating point: gmin and source stepping, then a 10 us pseudo-transient in 10 ns steps
 optran 1 1 1 10n 10u 0
 save v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
-* the step is capped at 4 ns on purpose: 0.2 ns is only the output resolution
-tran 0.2n 38.6u 0 4n
+* the step is capped at 10 ns on purpose, where the integrators only leak: 0.2 ns is only the output
+* resolution
+tran 0.2n 38.6u 0 10n
 wrdata dcmean.txt v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp)
 wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
 .endc
