@@ -58,9 +58,10 @@ set num_threads=1
 * operating point: gmin and source stepping, then a 10 us pseudo-transient in 10 ns steps
 optran 1 1 1 10n 10u 0
 save v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
-* the step is capped at 10 ns on purpose, where the integrators only leak: 0.2 ns is only the output
-* resolution
-tran 0.2n 38.6u 0 10n
+* the step is capped at 4 ns on purpose: 0.2 ns is only the output resolution, and with a 10 ns cap a
+* run at ss_cold stopped in the reset phase after its steps had grown to 4 ns with the supply current
+* alternating from point to point
+tran 0.2n 38.6u 0 4n
 wrdata dcmean.txt v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp)
 wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
 .endc
