@@ -39,3 +39,29 @@ about 10 ps, and the steps just before it fires are 50 to 60 ps because nothing 
 other stops on record came at the same kind of event: the phase turn-ons in clkgen, where a receiver
 on a slow RC ramp snaps, and where phi1 closes most of the switches at once
 (sim-phi1-breakpoints.md).
+
+## What the deck does about it
+
+The deck cannot change how ngspice retries, so it keeps the first try short where such events happen.
+Its breakpoint source puts a breakpoint every 0.5 ns from 2.5 to 8 ns after each CLK edge, where a
+phase turns on, and at 0.75, 0.875, 1.0, 1.125, 1.25, 1.375 and 1.5 ns after each CLK fall, where the
+comparator decides. After a breakpoint ngspice restarts with a tenth of the gap as its step and first
+order integration, so the events are met in steps of tens of picoseconds.
+
+This lowers the odds of a stop; it does not rule one out, because any first try that diverges still
+ends the same way. The bench's retry stays. Hand runs of dcmean's command, schematic, one thread each:
+
+| deck | runs | stops |
+|---|---|---|
+| commit 42a1195 | tt mismatch sample 6, 0 FS | 1, at 13.5952 us (above) |
+| breakpoints every 0.5 ns from 1 to 6.5 ns after each CLK fall as well, TMAX 10 ns, klu | tt mismatch sample 6, 0 FS | 1, at 5.5877 us, 1.2 ns after a CLK fall |
+| commit 70701dd (comparator breakpoints only on the fall side) | tt, ss_cold, ff_hot at +0.3 FS; tt, ss_cold, ff_hot at 0 FS; tt mismatch samples 1 to 6 at 0 FS | 1 of 12, ss_cold at 0 FS, at 31.5682 us, 5.3 ns after a CLK fall (phi2 turning on) |
+| commit 741bddd (both sides, TMAX 10 ns) | ss_cold at 0 FS; ss_cold at +0.3 FS | 1 of 2, ss_cold at +0.3 FS, at 1.3172 us in the reset phase |
+| commit cce9a40 (both sides, TMAX 4 ns) | listed in sim-dcmean-klu.md | see there |
+
+The run that stopped at 5.5877 us had no breakpoint between 1.0 and 1.5 ns after the fall, where the
+comparator decided. The run that stopped at 1.3172 us did so in a quiet stretch of the reset phase,
+after its steps had grown to 4.4 ns under the 10 ns cap, with the supply current alternating by 13 uA
+from one point to the next (trapezoidal integration's ringing) and CLK's node by 10 nV; the deck went
+back to a 4 ns cap. The first run at ss_cold and 0 FS on commit 741bddd used a copy of the deck with
+the same numbers.
