@@ -33,15 +33,12 @@ vt2 trim2 0 {trim2*vdd}
 vt3 trim3 0 {trim3*vdd}
 vimon imon 0 {vdd/2}
 
-* breakpoints every 0.5 ns from 2.5 to 8 ns after each clk edge, where a phase turns on, and from 0.75
-* to 1.5 ns after each clk fall, where the comparator decides: a first newton try that meets such an
-* event in one long step can end in nan, and ngspice starts every shorter try from it
-* (doc/notes/sim-nan-retry.md); the source drives only its own resistor
+* breakpoints from 2.5 to 8 ns after each clk rise, where phi1 rises: runs that reached that edge
+* with a long step stopped on 'timestep too small' (doc/notes/sim-phi1-breakpoints.md). more breakpoints
+* did not lower the rate of such stops, whose cause is in ngspice (doc/notes/sim-nan-retry.md); the
+* source drives only its own resistor
 vbrk brk 0 pwl(0 0 20n 0 22.5n 1m 23n 0m 23.5n 1m 24n 0m 24.5n 1m 25n 0m
-+ 25.5n 1m 26n 0m 26.5n 1m 27n 0m 27.5n 1m 28n 0m 118.53125n 1m 118.78125n 0m 118.90625n 1m
-+ 119.03125n 0m 119.15625n 1m 120.15625n 0m 120.65625n 1m 121.15625n 0m 121.65625n 1m 122.15625n 0m
-+ 122.65625n 1m 123.15625n 0m 123.65625n 1m 124.15625n 0m 124.65625n 1m 125.15625n 0m 125.65625n 1m
-+ 215.3125n 0) r=20n
++ 25.5n 1m 26n 0m 26.5n 1m 27n 0m 27.5n 1m 28n 0m 215.3125n 0) r=20n
 rbrk brk 0 1k
 
 xdut vinp vinn vrefp clk en trim0 trim1 trim2 trim3 imon dout ready vdd vss watdsm
@@ -58,9 +55,7 @@ set num_threads=1
 * operating point: gmin and source stepping, then a 10 us pseudo-transient in 10 ns steps
 optran 1 1 1 10n 10u 0
 save v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
-* the step is capped at 4 ns on purpose: 0.2 ns is only the output resolution, and with a 10 ns cap a
-* run at ss_cold stopped in the reset phase after its steps had grown to 4 ns with the supply current
-* alternating from point to point
+* the step is capped at 4 ns on purpose: 0.2 ns is only the output resolution
 tran 0.2n 38.6u 0 4n
 wrdata dcmean.txt v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp)
 wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)

@@ -52,11 +52,12 @@ compare runs made at the same time (the 0 FS runs of each deck ran within the sa
 first four runs on commit 70701dd used a copy of its deck with the same numbers.
 
 What it takes to reach 9 minutes: the deck of commit 70701dd was 12 to 21 % faster than the old one, but
-it stopped once in twelve runs where phi2 turns on, and its 10 ns cap once more in the reset phase. Both
-phase turn-on grids together hold about 140 points a cycle at ss_cold, nearly half of the run. A cheaper
-guard needs a first Newton try that cannot end in NaN, which is ngspice's to give (a prediction, or a
-restart from the last accepted point, when it retries a step), or breakpoints placed only where each
-corner's edges fall rather than over the 5.5 ns that covers all of them.
+it stopped once in twelve runs where phi2 turns on, and the same 10 ns cap stopped once more in the
+reset phase on commit 741bddd. Both phase turn-on grids together hold about 140 points a cycle at
+ss_cold, nearly half of the run. A cheaper guard needs a first Newton try that cannot end in NaN, which
+is ngspice's to give (a prediction, or a restart from the last accepted point, when it retries a step),
+or breakpoints placed only where each corner's edges fall rather than over the 5.5 ns that covers all of
+them.
 
 ## Check against a 0.2 ns step
 
