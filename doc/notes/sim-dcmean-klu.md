@@ -21,55 +21,55 @@ ngspice restarts after each breakpoint with a tenth of the gap and doubles the s
 
 ## What was tried
 
-- `.options klu`: the same count of points in about a fifth less CPU time than the default solver.
-  It changes the rounding, so single bits can differ from a run with the default solver; the means
+- `.options klu`: the same count of points in 12 to 21 % less CPU time than the default solver. It
+  changes the rounding, so single bits can differ from a run with the default solver; the means
   below do not.
 - TMAX 10 ns: the stretches where only the integrators leak take 26 points a cycle in place of 47. A
-  run at ss_cold stopped with it in the reset phase (sim-nan-retry.md), so the deck keeps 4 ns.
+  run at ss_cold stopped with it in the reset phase (sim-nan-retry.md).
 - Breakpoints where the comparator decides (0.75 to 1.5 ns after each CLK fall, about 17 points a
   cycle) and where phi2 turns on (every 0.5 ns from 2.5 to 8 ns after each CLK fall, about 65 points),
-  against the stops of sim-nan-retry.md.
+  against the stops of sim-nan-retry.md. They moved the stops without making them rarer, and with
+  both phase grids a run held about 295 points a cycle at ss_cold.
 
 ## The deck now, and its cost
 
-The deck of commit cce9a40 has klu, TMAX 4 ns and all three breakpoint sets: about 276 points a cycle
-at tt and 295 at ss_cold and ff_hot. It costs more than the deck it replaces, and more than the
-specification's 9 CPU-minutes a run:
+The deck of commit 5ba5041 is the old one with klu: phi1 breakpoints alone, TMAX 4 ns, 212 to 225
+points a cycle. Runs of dcmean's whole command (trim search included), schematic, one thread each,
+three side by side with other work on the machine:
 
-| run (dcmean's whole command, schematic, one thread) | corner, input | CPU |
+| deck | corner, input | CPU |
 |---|---|---|
-| deck of commit 1555460 | tt, 0 FS | 515 s |
-| deck of commit 1555460 | ss_cold, 0 FS | 536 s, 542 s |
-| deck of commit 1555460 | ff_hot, 0 FS | 545 s |
-| deck of commit 70701dd (comparator breakpoints, TMAX 10 ns, klu) | tt, 0 FS | 407 s |
-| deck of commit 70701dd | ss_cold, 0 FS | 856 s with one stop and its retry |
-| deck of commit 70701dd | ff_hot, 0 FS | 479 s |
-| deck of commit 70701dd | tt, ss_cold, ff_hot at +0.3 FS | 452 s, 501 s, 440 s |
-| deck of commit cce9a40 | tt, ss_cold, ff_hot at +0.3 FS | 616 s, 658 s, 664 s |
+| commit 1555460 (before) | tt, 0 FS | 515 s |
+| commit 1555460 | ss_cold, 0 FS | 536 s, 542 s |
+| commit 1555460 | ff_hot, 0 FS | 545 s |
+| commit 70701dd (comparator breakpoints, TMAX 10 ns, klu) | tt, ss_cold, ff_hot at 0 FS | 407 s, 856 s (one stop and its retry), 479 s |
+| commit 70701dd | tt, ss_cold, ff_hot at +0.3 FS | 452 s, 501 s, 440 s |
+| commit cce9a40 (all three breakpoint sets, klu) | tt, ss_cold, ff_hot at +0.3 FS | 616 s, 658 s, 664 s |
+| commit 5ba5041 (now) | tt, ff_hot at +0.3 FS; ss_cold at 0 FS | 488 s, 516 s, 534 s |
 
-Runs made three side by side with other work on the machine move by about 10 % with its load, so
-compare runs made at the same time (the 0 FS runs of each deck ran within the same half hour). The
-first four runs on commit 70701dd used a copy of its deck with the same numbers.
+CPU time moves by about 10 % with the load on the machine, and the runs of commit 5ba5041 ran when
+it was lighter than for the others, so the slowest corner's 534 s (8.9 minutes) is under the
+specification's 9 minutes by a margin smaller than that spread. The first four runs on commit
+70701dd used a copy of its deck with the same numbers.
 
-What it takes to reach 9 minutes: the deck of commit 70701dd was 12 to 21 % faster than the old one, but
-it stopped once in twelve runs where phi2 turns on, and the same 10 ns cap stopped once more in the
-reset phase on commit 741bddd. Both phase turn-on grids together hold about 140 points a cycle at
-ss_cold, nearly half of the run. A cheaper guard needs a first Newton try that cannot end in NaN, which
-is ngspice's to give (a prediction, or a restart from the last accepted point, when it retries a step),
-or breakpoints placed only where each corner's edges fall rather than over the 5.5 ns that covers all of
-them.
+What it takes to reach 9 minutes with margin: the deck of commit 70701dd was 12 to 21 % faster than
+the old one, mostly from klu and the 10 ns cap, but its cap let trapezoidal ringing build up in the
+quiet stretches, and a run stopped there. The stops themselves cost a whole run each (sim-nan-retry.md),
+so a longer cap only pays once a retried step in ngspice no longer starts from a failed iterate. The
+phi1 grid alone holds about 65 points a cycle, a third of the run; it can shrink only where each
+corner's phi1 edge falls, which the deck does not know.
 
 ## Check against a 0.2 ns step
 
-At +0.3 FS, where the bitstream is not a short repeating pattern, the deck and the same deck with TMAX
-0.2 ns and xtrtol left at ngspice's 1 (deck of commit 1555460 with those two changes) gave the same
+At +0.3 FS, where the bitstream is not a short repeating pattern, the decks and the same deck with
+TMAX 0.2 ns and xtrtol left at ngspice's 1 (deck of commit 1555460 with those two changes) gave the same
 mean at each corner:
 
-| corner | deck of commit cce9a40 | deck of commit 70701dd | TMAX 0.2 ns |
-|---|---|---|---|
-| tt | +0.30000 FS, 103.80 uW | +0.30000 FS, 104.00 uW | +0.30000 FS, 103.54 uW, 1748 CPU-s |
-| ss_cold | +0.30000 FS, 80.40 uW | +0.30000 FS, 80.49 uW | +0.30000 FS, 80.43 uW, 1647 CPU-s |
-| ff_hot | +0.30000 FS, 140.64 uW | +0.30000 FS, 140.81 uW | +0.30000 FS, 140.10 uW, 1739 CPU-s |
+| corner | commit 5ba5041 | commit cce9a40 | commit 70701dd | TMAX 0.2 ns |
+|---|---|---|---|---|
+| tt | +0.30000 FS, 103.94 uW | +0.30000 FS, 103.80 uW | +0.30000 FS, 104.00 uW | +0.30000 FS, 103.54 uW, 1748 CPU-s |
+| ss_cold | (run at 0 FS: 0.00000 FS) | +0.30000 FS, 80.40 uW | +0.30000 FS, 80.49 uW | +0.30000 FS, 80.43 uW, 1647 CPU-s |
+| ff_hot | +0.30000 FS, 140.87 uW | +0.30000 FS, 140.64 uW | +0.30000 FS, 140.81 uW | +0.30000 FS, 140.10 uW, 1739 CPU-s |
 
-At tt the 128 bits of the deck of commit 70701dd and of the 0.2 ns run were the same. The power differs
-by up to 0.5 %, from the coarser integration of the supply current.
+At tt the 128 bits of commit 70701dd's run and of the 0.2 ns run were the same. The power differs by up
+to 0.5 %, from the coarser integration of the supply current.

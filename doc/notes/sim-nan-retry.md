@@ -40,28 +40,30 @@ other stops on record came at the same kind of event: the phase turn-ons in clkg
 on a slow RC ramp snaps, and where phi1 closes most of the switches at once
 (sim-phi1-breakpoints.md).
 
-## What the deck does about it
+## What was tried in the deck
 
-The deck cannot change how ngspice retries, so it keeps the first try short where such events happen.
-Its breakpoint source puts a breakpoint every 0.5 ns from 2.5 to 8 ns after each CLK edge, where a
-phase turns on, and at 0.75, 0.875, 1.0, 1.125, 1.25, 1.375 and 1.5 ns after each CLK fall, where the
-comparator decides. After a breakpoint ngspice restarts with a tenth of the gap as its step and first
-order integration, so the events are met in steps of tens of picoseconds.
-
-This lowers the odds of a stop; it does not rule one out, because any first try that diverges still
-ends the same way. The bench's retry stays. Hand runs of dcmean's command, schematic, one thread each:
+The deck cannot change how ngspice retries, so more breakpoints were tried to keep the first try short
+where such events happen. After a breakpoint ngspice restarts with a tenth of the gap as its step and
+first order integration. Hand runs of dcmean's command, schematic, one thread each:
 
 | deck | runs | stops |
 |---|---|---|
-| commit 42a1195 | tt mismatch sample 6, 0 FS | 1, at 13.5952 us (above) |
+| commit 42a1195, phi1 breakpoints only | tt mismatch sample 6, 0 FS | 1, at 13.5952 us (above) |
+| commit 1555460, as 42a1195 with the board's VREFP feed | tt, ss_cold (twice), ff_hot at 0 FS | none |
 | breakpoints every 0.5 ns from 1 to 6.5 ns after each CLK fall as well, TMAX 10 ns, klu | tt mismatch sample 6, 0 FS | 1, at 5.5877 us, 1.2 ns after a CLK fall |
-| commit 70701dd (comparator breakpoints only on the fall side) | tt, ss_cold, ff_hot at +0.3 FS; tt, ss_cold, ff_hot at 0 FS; tt mismatch samples 1 to 6 at 0 FS | 1 of 12, ss_cold at 0 FS, at 31.5682 us, 5.3 ns after a CLK fall (phi2 turning on) |
-| commit 741bddd (both sides, TMAX 10 ns) | ss_cold at 0 FS; ss_cold at +0.3 FS | 1 of 2, ss_cold at +0.3 FS, at 1.3172 us in the reset phase |
-| commit cce9a40 (both sides, TMAX 4 ns) | listed in sim-dcmean-klu.md | see there |
+| commit 70701dd: breakpoints 0.75 to 1.5 ns after each CLK fall (where the comparator decides), TMAX 10 ns, klu | tt, ss_cold, ff_hot at +0.3 and at 0 FS; tt mismatch samples 1 to 6 at 0 FS | 1 of 12, ss_cold at 0 FS, at 31.5682 us, 5.3 ns after a CLK fall (phi2 turning on) |
+| commit 741bddd: as 70701dd, and every 0.5 ns from 2.5 to 8 ns after each CLK fall (where phi2 turns on) | ss_cold at 0 and +0.3 FS | 1 of 2, ss_cold at +0.3 FS, at 1.3172 us in the reset phase |
+| commit cce9a40: as 741bddd with TMAX 4 ns | tt, ss_cold, ff_hot at +0.3 FS; tt at 0 FS; tt mismatch sample 6 | 1 of 6, ss_cold at 0 FS, at 10.0805 us, 1.95 ns after a CLK fall |
 
-The run that stopped at 5.5877 us had no breakpoint between 1.0 and 1.5 ns after the fall, where the
-comparator decided. The run that stopped at 1.3172 us did so in a quiet stretch of the reset phase,
-after its steps had grown to 4.4 ns under the 10 ns cap, with the supply current alternating by 13 uA
-from one point to the next (trapezoidal integration's ringing) and CLK's node by 10 nV; the deck went
-back to a 4 ns cap. The first run at ss_cold and 0 FS on commit 741bddd used a copy of the deck with
-the same numbers.
+Each stop had the same signature (a step of 5e-21 or 1.25e-20 s, 'cause unrecorded'). The
+breakpoints moved the stops to other events and other runs without making them rarer, and the
+fullest set cost 10 to 20 % more CPU time (sim-dcmean-klu.md). The run that stopped at 1.3172 us did so
+in a quiet stretch of the reset phase, after its steps had grown to 4.4 ns under the 10 ns cap, with
+the supply current alternating by 13 uA from one point to the next (trapezoidal integration's
+ringing). The first runs on commits 70701dd and 741bddd used copies of their decks with the same
+numbers.
+
+So the deck keeps the phi1 breakpoints alone, and the bench's retry with another truncation-error
+factor stays: a retry changes the trajectory from the first nanoseconds, and the two retries that ran
+to their end here finished. The mend belongs in ngspice: a retried step of an OSDI device should start from a
+prediction or from the last accepted point, not from the failed iterate.
