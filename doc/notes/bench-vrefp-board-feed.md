@@ -29,9 +29,10 @@ where the failed iterate first showed.
 The DAC draws about Cs1 x VREFP = 0.36 pC a side in a cycle. From 100 nF that is about 4 uV. dcmean
 read vref_droop_mv between 0.0007 and 0.0016 mV in every run with this feed (hand runs of dcmean's
 command at tt, ss_cold and ff_hot, 0 and +0.3 FS, tt mismatch samples 1 to 6, decks of commits 1555460
-to 741bddd, schematic). The feed moved neither the mean nor the power: at tt and 0 FS the deck of
+to 5ba5041, schematic). The feed moved neither the mean nor the power: at tt and 0 FS the deck of
 commit 1555460 read 0.00000 FS and 104.07 uW, as the deck of commit 42a1195 did with VREFP on an ideal
-source, and mismatch sample 6 read +0.00192 FS with either (94.00 and 94.01 uW).
+source, and mismatch sample 6 read +0.00192 FS with either feed (94.01 uW on commit 42a1195 after its
+retry, 93.79 to 94.00 uW on later decks).
 
 The pin moves by microvolts, so the macro carries no decoupling capacitor of its own on VREFP with this
 feed. What would decide it is the package: a bond wire and lead of a few nanohenries between the
