@@ -1,9 +1,12 @@
 first integrator settling on the largest step in use, then on a full-scale step, then the dc sign
 vdd vdd 0 {vdd}
 vss vss 0 0
-* vrefp tied to the supply, as vdd is: a resistive pin stalled ngspice ('timestep too small' at node
-* vrefp) when the dac switches opened
-vrefp vrefp 0 {vdd}
+* reference as a board feeds it: a buffer's output through a 10 ohm isolation resistor, 100 nf ceramic at
+* the pin; the package between them is not modelled. a larger rc would not charge in the 10 us
+* pseudo-transient that stands in for a failed operating point
+vref vref_s 0 {vdd}
+rref vref_s vrefp 10
+cref vrefp 0 100n
 ven en 0 {vdd}
 vt0 trim0 0 {trim0*vdd}
 vt1 trim1 0 {trim1*vdd}
