@@ -40,7 +40,8 @@ xl9b phic_55 vss cparasitic c=300f
 itesth phi2_45 vss dc 0
 itestl phi1_45 vss dc 0
 
-.option method=gear reltol=1e-4
+* rshunt: 1 pS from every node; at ss and -40 C the operating point failed without it
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

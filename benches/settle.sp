@@ -55,7 +55,9 @@ xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
 csp sp 0 20f
 csn sn 0 20f
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5
+* rshunt: 1 pS from every node gives the nodes behind open switches a dc value; at ss, 1.32 V, -40 C the
+* operating point failed without it
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 rshunt=1e12
 .control
 set num_threads=1
 * operating point: gmin and source stepping, then a 10 us pseudo-transient in 10 ns steps (the default

@@ -1110,9 +1110,92 @@ at ff_hot_lv (0.40), ss_hot_lv (0.42) and ff_hot_slow_passives (0.32), and for i
 (0.41), ff_hot_lv (0.48), ss_hot_lv (0.42), ss_cold_fast_passives (0.11) and ff_hot_slow_passives
 (0.38).
 
+Runs after the mends
+--------------------
+
+Each miss above was mended and its bench run again at its crossing, on the circuits of commit
+591a1a3 with the ``rshunt`` lines of the next commit, int1 from its extraction (drawn, revised
+layout), by ``python3 crossings/run.py BENCH:CROSSING ...`` (the runs of ``make crossings``).
+
+- settle and clkgen now set ``.option rshunt=1e12``, as the dcmean and cm decks do, so the nodes behind
+  open switches have a DC value (``doc/notes/sim-crossing-operating-point.md``). The settle case is
+  kept as the project's row settle_ss_high_supply in ``signoff/watdsm.toml``.
+- int2's sampling capacitors had no common-mode reference, and its CMFB transconductor an offset of
+  3 to 4 mV at ss. Cs2's bottom plates now go to VCM in phi1 and the transconductor's pair is cascoded
+  (``doc/notes/int2-cm-sampling-caps.md``). The case is kept as the project's row
+  int2_cm_stability_ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Limit or target
+     - Met
+   * - settle
+     - ss_cold_hv
+     - t_settle_ns 60.81 ns (1 FS step 56.50 ns), sign_ok 1
+     - at most 90 ns
+     - yes
+   * - clkgen
+     - ss_cold_hv
+     - non-overlap 2.40 and 2.43 ns, delay 1.61 and 1.62 ns
+     - non-overlap 1.5 to 3 ns, delay 1 to 2 ns
+     - yes
+   * - clkgen
+     - ss_cold_fast_passives
+     - non-overlap 2.02 and 2.07 ns, delay 1.38 and 1.39 ns
+     - non-overlap 1.5 to 3 ns, delay 1 to 2 ns
+     - yes
+   * - stab2
+     - ss_hot_lv
+     - int2_cm_stability 12 cycles, pm 127.3 deg, cm_leak 2.84 mV, kc 0.43, kq 0.072
+     - at most 24 cycles, at least 45 deg, at most 20 mV
+     - yes
+   * - stab1
+     - ss_hot_lv
+     - int1_cm_stability 21 cycles, pm 110.7 deg, cm_leak 4.83 mV, kc 0.33, kq 0.019 (extracted int1;
+       commit d757f4f, before the cm deck's phases gained their source resistance)
+     - at most 24 cycles, at least 45 deg, at most 20 mV
+     - yes
+
+The gain figures in the block-bench table above come from the gain bench as it then was, which
+broke each inverter's loop and read about 2.5 dB high (``doc/notes/bench-gain-ci-feedthrough.md``).
+The present bench, which reads the gain with the loops closed, gave these on the extracted int1, by
+``make crossings CROSSING_BENCHES=gain DCMEAN_CROSSINGS= R5_CROSSINGS=`` on commit 4e1792c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - inv_gain_db
+     - inv_gain_hi_db (+-0.20 V output)
+   * - ss_cold_hv
+     - 56.32
+     - 56.01
+   * - ff_hot_lv
+     - 52.40
+     - 51.24
+   * - ss_hot_lv
+     - 51.82
+     - 49.66
+   * - ff_cold_hv
+     - 56.66
+     - 56.31
+   * - ss_cold_fast_passives
+     - 55.20
+     - 54.78
+   * - ff_hot_slow_passives
+     - 53.59
+     - 53.02
+
 Not run
 -------
 
 - dcmean at -0.5 FS, and dcmean at the four crossings other than ss_hot_lv and ss_cold_hv.
 - Mismatch samples: every run used ``--samples 0``.
-- The extracted layout: the first integrator is not drawn yet, so every figure is from the schematic.
+- The extracted layout in the first tables: int1 was drawn after them, so those figures are from the
+  schematic; the runs after the mends use the extracted int1.
+- The other benches at the crossings after the mends: only the benches that missed, stab1 at
+  ss_hot_lv and the gain bench were run again.

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn by reviewers who saw only the
 the plan. They worked concrete cases through it by hand and reported the faults below (R1 to R12),
 and the plan was fixed. A second reading of the plan and the specification, also by hand, found R13;
 R14 comes from the record of CI's first runs of the whole circuit. The fixes for both were read once
-more against the specification and the revised plan, which found R15 to R19. Each row names the test
+more against the specification and the revised plan, which found R15 to R19. R20 to R29 come from a reading of the first landed circuit and its CI run (below). Each row names the test
 or run that now covers it; where that test is still to come, the row says so and the item is listed in
 ``signoff/pending``.
 
@@ -160,3 +160,96 @@ or run that now covers it; where that test is still to come, the row says so and
      - The table of what CI simulates is kept in ``doc/verification.rst``; the model and the logic's
        bench and flow are not built yet, so their runs are not in CI.
      - ``doc/verification.rst``; CI wall time, printed by ``.ci/run``.
+
+Third review: the first landing
+-------------------------------
+
+The first landed circuit was read as netlists, decks and waveforms, and its CI was run once on a
+clean clone. The findings below were fixed or are listed in ``signoff/pending``. No requirement was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R20
+     - The specification has the CMFB act through the starving current. Built that way, 100 mV of
+       common-mode charge on Ci1 drove the starving gate to the rail while the trip point moved
+       8.5 mV, and the output common mode stayed 93 mV high for 40 cycles.
+     - The specification's text against its own common-mode rows.
+     - The CMFB acts on vcf, the reference of the floating batteries. The README says plainly that
+       this departs from the specification's words, and why, with the run
+       (``doc/notes/int1-cm-integrating-paths.md``).
+     - ``stab1`` and ``stab2`` (int1_cm_stability, int2_cm_stability) at every corner; README,
+       "Departure from the specification".
+   * - R21
+     - Every bench tied VREFP to an ideal source, while the DAC draws about 0.36 pC a side each cycle
+       in a pattern that follows the signal.
+     - The DC and SNDR figures assumed a perfect reference.
+     - dcmean, settle and cm feed VREFP through 10 Ohm with 100 nF at the pin, a reference buffer
+       behind an isolation resistor with a ceramic capacitor beside the pin. dcmean prints
+       ``vref_droop_mv``, the largest fall of the pin within a cycle: 0.0007 to 0.0016 mV, so the
+       macro carries no decoupling capacitor of its own on VREFP. The package between board and pad
+       is not modelled (``doc/notes/bench-vrefp-board-feed.md``).
+     - ``dcmean`` at every corner (``vref_droop_mv`` printed).
+   * - R22
+     - Block benches drove the switch phases from ideal sources with no output resistance.
+     - Small: injection and settling slightly optimistic.
+     - The cm deck (``stab1``, ``stab2``) drives its phases through 285 Ohm, clkgen's largest
+       measured output resistance (``benches/clkgen.sp`` prints ``rout_high_ohm`` and
+       ``rout_low_ohm``), and the DAC selects through four times that. ``settle`` runs clkgen itself;
+       the ac decks hold their phases static.
+     - ``stab1``, ``stab2``, ``settle``.
+   * - R23, R28
+     - A whole-modulator run took about 10 CPU-minutes, and with the extracted int1, the model's part
+       and the faults CI would outgrow a 2-core machine.
+     - Costs CI time; can block a landing on a 2-core machine.
+     - The whole-modulator deck solves with klu, which took 12 to 21 % off a run
+       (``doc/notes/sim-dcmean-klu.md``). Longer step caps and more breakpoints were tried and stopped
+       runs. The measured figures are in ``doc/verification.rst``.
+     - ``doc/verification.rst``; CI wall time, printed by ``.ci/run``.
+   * - R24
+     - Whole-modulator runs stop on 'timestep too small' with a 5e-21 s step about one run in eight.
+     - Costs a whole run's CPU each time; a stop with no retry left fails the row.
+     - Found: the first try of a step lands on a regenerative event (the comparator's latch firing,
+       a phase turn-on) with a step several times its time constant and diverges to NaN, and
+       ngspice evaluates the OSDI devices of every shorter retry at that NaN iterate, so each retry
+       fails. One breakpoint 2.8 ps earlier let the stopped run go on
+       (``doc/notes/sim-nan-retry.md``). Breakpoints at the comparator and at phi2's turn-on moved the
+       stops without making them rarer, so the cause, in the simulator's retry, is not mended; the
+       bench's retry with another truncation-error factor stays, and the item is listed in
+       ``signoff/pending``.
+     - dcmean's runs in CI print each retry.
+   * - R25
+     - The CMFB removes less than half of the output error a cycle at ff_hot.
+     - Costs margin on the common-mode rows.
+     - Open in ``signoff/pending``. int2's mend for the slow, hot crossing
+       (``doc/notes/int2-cm-sampling-caps.md``) made its kc a loop gain again (0.45 at ff_hot); int1's
+       is 0.36 at ff_hot on the extraction. The locked rows are met.
+     - ``stab1``, ``stab2`` (``kc`` printed).
+   * - R26
+     - A single 40 x 40 um Ci1 in the schematic would hold about 0.8 % less than its 16 drawn units,
+       through the MIM model's perimeter term.
+     - Small: schematic and extracted figures slightly apart.
+     - ``circuits/int1_net.sp`` writes Cs1 and Ci1 as the 10 x 10 um units drawn (2 and 16 a side,
+       no m=); LVS matches them unit for unit.
+     - int1's LVS (``signoff/int1.toml``); the README's schematic and extracted figures.
+   * - R27
+     - Once int1 is simulated from its extraction, CI prints only the extracted power, while the
+       specification asks for the schematic's too.
+     - Blocks the power row's wording.
+     - ``make power-schematic`` runs dcmean at tt with every block on its schematic; the README records
+       it beside the extracted figure, each with its commit.
+     - README, results.
+   * - R29
+     - .noise at the integrating phase reads the inverter at an operating point that rshunt and the
+       switches' leakage set, not the loop.
+     - The model's SNDR judged on a wrong noise figure.
+     - The model bench is to take the inverter's noise at the reset operating point. The model is not
+       built yet, so this test comes with it (``signoff/pending``).
+     - The model bench, still to come.

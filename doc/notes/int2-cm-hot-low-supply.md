@@ -35,6 +35,6 @@ the same at every supply (-42 mV at cycle 24), and a higher supply leaves a smal
 it (-5.2 mV at 1.32 V against -7.3 mV at 1.14 V, at cycle 24). At 85 C and 1.32 V the row is met
 exactly at its limit. At 27 C the virtual grounds are back within 7 mV by cycle 24.
 
-Fix: none made. The case stands as a miss in the crossings' table.
+Fix: see int2-cm-sampling-caps.md. After it, stab2 at ss_hot_lv read 12 cycles (doc/crossings.rst).
 
 Run: `make crossings` on commit 51e50f2 (schematic), build/crossings/stab2.ss_hot_lv.
