@@ -23,3 +23,8 @@ iterations; abstol 1e-10 and vntol 1e-5 did not lower the iterations. Looser ste
 runs (doc/notes/sim-phi1-breakpoints.md).
 
 CI runs 15 such runs (doc/verification.rst), about 150 CPU-minutes of the plan's 185.
+
+Later: the deck solves with klu (sim-dcmean-klu.md). With the extracted int1 a run at ss_cold and
+0 FS took 696 CPU-s (`signoff sim signoff/watdsm.toml dcmean --corner ss_cold --at dc_fs=0.0
+--samples 0`, commit 490ac8e's circuits and deck, run beside three others); doc/verification.rst has
+the present table.

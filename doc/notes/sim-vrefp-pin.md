@@ -22,3 +22,7 @@ benches run a deck that ngspice stops on 'timestep too small' again with trapezo
 with looser absolute tolerances, and print that they did. The stops that remained are in
 sim-dcmean-stall.md. At ss_cold the whole modulator's operating point also failed
 with the default pseudo-transient (100 ns steps); 10 ns steps (optran 1 1 1 10n 10u 0) found it.
+
+Later: the benches that drive VREFP through a transient (dcmean, cm, settle) feed it through 10 ohm
+with 100 nF at the pin, and no run with that feed stopped at the pin (bench-vrefp-board-feed.md). The
+stops of this note were most likely the NaN retries of sim-nan-retry.md.
