@@ -26,5 +26,5 @@ CI runs 15 such runs (doc/verification.rst), about 150 CPU-minutes of the plan's
 
 Later: the deck solves with klu (sim-dcmean-klu.md). With the extracted int1 a run at ss_cold and
 0 FS took 696 CPU-s (`signoff sim signoff/watdsm.toml dcmean --corner ss_cold --at dc_fs=0.0
---samples 0`, commit 490ac8e's circuits and deck, run beside three others); doc/verification.rst has
+--samples 0` on commit 591a1a3, run beside three others); doc/verification.rst has
 the present table.
