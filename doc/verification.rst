@@ -2,92 +2,101 @@ Verification
 ============
 
 What CI simulates, and what it costs. ``make check`` (run by ``.ci/run``) runs ``signoff run`` on
-``signoff/watdsm.toml``, and signoff runs each bench once for each corner, ``at`` value and sample
-that its rows name; rows that name the same bench, corner, value and sample share one run. The rows
-are the locked ones in ``signoff/watdsm.limits.toml``; the corners are tt, ss_cold and ff_hot.
+``signoff/int1.toml`` and then on ``signoff/watdsm.toml``, and signoff runs each bench once for each
+corner, ``at`` value and sample that its rows name. Rows that name the same bench, corner, value and
+sample share one run. The rows are the locked ones in ``signoff/watdsm.limits.toml`` and
+``signoff/int1.limits.toml`` and the project's own in ``signoff/watdsm.toml``; the corners are tt,
+ss_cold and ff_hot. A planted fault reruns its row at every corner on a patched copy.
+
+int1 is simulated from its extraction in every row that lists it. Two benches use its schematic
+parts as well: the phase-margin deck of ``stab1`` breaks each inverter's loop, which the flat
+extraction leaves no place to do, and ``trim`` reads each inverter's stack current by device name.
+Both are listed in ``signoff/pending``.
 
 CPU time is user plus system time of the whole command, one thread (every deck sets
 ``num_threads=1``). Each run is one process, so CI spreads the runs over its cores. A bench's
 ``minutes`` in ``signoff/watdsm.toml`` is about three times its slowest measured run (at least 2), so
-that a stalled run fails its row instead of using up CI's 120 minutes.
+that a stalled run fails its row instead of using up CI's 120 minutes. CPU time moves by about 10 %
+with the load on the machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 28 10 34 10
+   :widths: 10 30 10 36 10
 
    * - Bench
      - Runs in CI
      - CPU-minutes a run (slowest)
      - Run that measured it
      - CPU-minutes
-   * - gain
-     - inv_gain: 3 corners = 3
-     - 0.33
-     - ``make bench BENCH=gain CORNER=ff_hot`` on commit 1dc77e1 with the gain deck of 7c08d2f
-     - 1.0
+   * - int1: drc, lvs, pex
+     - once, and the layout fault (lvs) once
+     - 0.2
+     - the check times printed by the clean-clone run of commit 7949086
+     - 0.3
+   * - gain (int1 and watdsm)
+     - inv_gain in both configurations: 3 corners x 2 = 6
+     - 0.2
+     - ``make crossings CROSSING_BENCHES=gain ...`` on commit 4e1792c (8.9 to 10.6 s a run)
+     - 1.2
    * - settle
-     - settle: 3 corners = 3
-     - 1.8
-     - ``make bench BENCH=settle CORNER=ss_cold`` on commit 121dada with the settle deck of 7c08d2f
-     - 5.4
+     - settle: 3 corners; settle_ss_high_supply: 1
+     - 2.5
+     - ``python3 crossings/run.py settle:ss_cold_hv`` on commit 490ac8e (152 s, beside three
+       other runs)
+     - 10
    * - stab1
-     - int1_stability, int1_cm_stability and the project's int1_cm_leak share: 3 corners = 3
-     - 1.7
-     - ``signoff sim signoff/watdsm.toml stab1 --corner ss_cold`` on the circuits of commit bc5057e
-       (101 s)
-     - 5.1
+     - int1_stability, int1_cm_stability and int1_cm_leak share: 3 corners
+     - 1.9
+     - ``signoff sim signoff/watdsm.toml stab1 --corner ss_cold --samples 0`` on commit 7949086 (114 s)
+     - 5.7
    * - stab2
-     - int2_stability, int2_cm_stability and the project's int2_cm_leak share: 3 corners = 3
-     - 1.7
-     - ``signoff sim signoff/watdsm.toml stab2 --corner ss_cold`` on the circuits of commit bc5057e
-       (99 s)
-     - 5.1
+     - int2_stability, int2_cm_stability and int2_cm_leak share: 3 corners; int2_cm_stability_ss_hot:
+       1; the fault int2_cmfb_swapped: 3
+     - 2.5
+     - ``python3 crossings/run.py stab2:ss_hot_lv`` on commit 591a1a3 (146 s, beside three other
+       runs)
+     - 17.5
    * - startup
-     - bias_startup: 3 corners = 3
-     - 1.1
-     - ``signoff sim signoff/watdsm.toml startup --corner ff_hot`` on the circuits of commit bc5057e
-       (68 s)
-     - 3.4
+     - bias_startup: 3 corners
+     - 1.5
+     - ``signoff sim signoff/watdsm.toml startup --corner ff_hot --samples 0`` on commit 7949086 (90 s)
+     - 4.5
    * - trim
-     - trim: 3 corners = 3
-     - 0.14
-     - ``make bench BENCH=trim CORNER=ff_hot`` on the circuits of commit bc5057e (8.4 s)
-     - 0.4
+     - trim: 3 corners
+     - 0.15
+     - ``make crossings`` on commit 51e50f2 (6 to 8 s a run at the crossings)
+     - 0.5
    * - dcmean
      - dc_mean, dc_mean_tt, power and model_agreement share 3 inputs x 3 corners = 9; dc_mean_mismatch
        6 samples at tt, 0 FS = 6; in all 15
-     - 10.0
-     - ``signoff sim signoff/watdsm.toml dcmean --corner ss_cold --at dc_fs=0.0`` on commit 3bd1582
-       (597 s); tt runs took 535 to 584 s (``doc/notes/sim-dcmean-cpu.md``)
-     - 150
+     - 11.6
+     - ``signoff sim signoff/watdsm.toml dcmean --corner ss_cold --at dc_fs=0.0 --samples 0`` on
+       commit 591a1a3, extracted int1 (696 s, beside three other runs); schematic runs took 488 to
+       645 s (``doc/notes/sim-dcmean-klu.md``)
+     - 174
    * - clkgen, comparator, ctrl
      - no row: 0 (``make bench`` only)
-     - 
-     - 
+     -
+     -
      - 0
    * - total
-     - 33 runs
-     - 
-     - 
-     - about 170
+     - 41 bench runs and int1's checks
+     -
+     -
+     - about 214
 
-The plan's budget for CI is 185 CPU-minutes in all (the architecture's table of budgets, design
-review R14 and R19): it also holds the model, the rtl bench and the flow, and the planted faults,
-which are not built yet and add runs when they come (``signoff/pending``). It gives a block bench
-at most 1.5 CPU-minutes a run: settle (1.8), stab1 and stab2 (1.7) are above it, and a
-whole-modulator run at 10 CPU-minutes is above the plan's 6 (``doc/notes/sim-dcmean-cpu.md``). A
-whole-modulator run that ngspice stops is run again (``benches/spice.py``), which adds up to one more
-run's time.
+A whole-modulator run that ngspice stops is run again with another truncation-error factor
+(``benches/spice.py``), which adds up to one more run's time; about one run in eight does so
+(``doc/notes/sim-nan-retry.md``). In the clean-clone run of commit 7949086 three of the fifteen did
+(tt at -0.5 FS and mismatch samples 1 and 5), about 35 CPU-minutes more, so that run used about
+250 CPU-minutes.
 
-The clean-clone sign-off run of commit d261e83 (``.ci/run``, empty HOME, 8 cores) took 1464 s of
-wall time, 24 minutes, with one whole-modulator run stopped and run again
-(``doc/notes/sim-phi1-breakpoints.md``). At about 170 CPU-minutes a 2-core machine would take about
-90 minutes.
+The plan's CPU table holds about 200 CPU-minutes for the whole specification, with a
+whole-modulator run at 9 CPU-minutes at most. The run is at 11.6 with the extracted int1, so the
+whole-modulator runs alone take 174 and the table is already over the plan's total, before the
+model, the logic's bench and flow and their faults, which are not built yet. A 2-core machine would
+need about 110 to 125 minutes, at or past CI's 120. Both the run's cost and its stops are listed in
+``signoff/pending`` (dcmean-cpu, dcmean-stops).
 
-Notes on the measured runs:
-
-- A first gain run at ss_cold, made while int1 and its ac deck were being changed, found no
-  operating point and spent 2.2 CPU-minutes on the search before it failed; run again on the
-  changed deck it passed in 0.21 CPU-minutes.
-- Every transient sets its maximum step on purpose; gain and trim have none (ac and operating points
-  only). See ``doc/notes/sim-bench-tmax.md`` and ``doc/notes/sim-phi1-breakpoints.md``.
+The clean-clone run of commit 7949086 (``.ci/run``, empty HOME, 8 cores) took 2029 s of wall time,
+34 minutes, over the 30 aimed at and inside 45; its three whole-modulator retries set its end.

@@ -25,32 +25,65 @@ mode sits at VDD/2.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), with estimated wire and plate
-loads, and was made by the clean-clone sign-off run (`.ci/run`, empty HOME, 8 cores) of commit
-d261e83, which has the circuits and benches of this commit. That run ended SIGNOFF OPEN: every
-transistor row below is met at every corner, and the open rows (the model, the logic's bench and
-flow) are parts not built yet, listed in `signoff/pending` with the int1 layout and the planted
-faults. Its wall time was 1464 s.
+The figures below were made by the clean-clone sign-off run (`.ci/run`, empty HOME, 8 cores) of
+commit 7949086. int1 is simulated from its drawn and extracted layout in every row that lists it
+(the phase margin and the trim's current probe use its schematic parts, as `signoff/pending` lists);
+the other blocks are schematics with estimated wire and plate loads.
+That run ended with SIGNOFF PASS for int1 (DRC, LVS, extraction, its gain row and its layout fault)
+and SIGNOFF OPEN for watdsm: 16 of the 23 items of its spec check pass, and the 7 open ones (the model's rows, the
+logic's bench and flow) belong to parts not built yet, listed in `signoff/pending`. Only SIGNOFF PASS
+is a sign-off. Its wall time was 2029 s.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| DC mean error at -0.5 / 0 / +0.5 FS | within 0.02 FS | 0.00000 / 0.00000 / 0.00000 FS | 0.00000 / 0.00048 / 0.00000 FS | 0.00000 / 0.00000 / 0.00000 FS | dcmean |
-| Supply power from VDD and VREFP at -0.5 / 0 / +0.5 FS | at most 170 uW (tt) | 103.6 / 104.1 / 103.6 uW | 80.2 / 80.5 / 80.1 uW | 140.6 / 141.1 / 140.6 uW | dcmean |
-| DC mean error at 0 FS with mismatch, six seeds | within 0.02 FS | seeds 1 to 6: 0.00096, 0.00000, 0.00048, 0.00048, 0.00096, 0.00192 FS | | | dcmean |
-| First-integrator inverter DC gain (at +-0.20 V output) | at least 34 dB | 56.3 (55.8) dB | 58.4 (57.9) dB | 55.6 (55.1) dB | gain |
-| First-integrator settling, 1.7 FS step (1 FS step) | at most 90 ns | 46.4 (43.1) ns | 59.9 (62.9) ns | 41.4 (38.7) ns | settle |
-| Inverter loop phase margin, int1 / int2 | at least 45 deg | 100.5 / 137.6 deg | 113.5 / 149.4 deg | 98.3 / 119.1 deg | stab1, stab2 |
-| Common-mode recovery from 100 mV of charge on Ci, int1 / int2 | at most 24 cycles | 9 / 9 | 8 / 7 | 9 / 9 | stab1, stab2 |
-| Output common-mode error with 10 nA (int1) and 1 nA (int2) drawn from the virtual grounds, int1 / int2 | at most 20 mV (project's own row) | 1.8 / 2.4 mV | 3.3 / 3.9 mV | 2.8 / 2.0 mV | stab1, stab2 |
-| Bias start-up (VCM settling) | at most 5 us | 1.62 (3.17) us | 2.09 (4.00) us | 2.93 (3.94) us | startup |
+| DC mean error at -0.5 / 0 / +0.5 FS | within 0.02 FS | 0.00048 / 0.00000 / 0.00000 FS | 0.00048 / 0.00048 / 0.00048 FS | 0.00048 / 0.00000 / 0.00000 FS | dcmean |
+| Supply power from VDD and VREFP at -0.5 / 0 / +0.5 FS | at most 170 uW (tt) | 105.9 / 106.5 / 106.1 uW | 82.4 / 82.8 / 82.4 uW | 143.7 / 144.2 / 143.7 uW | dcmean |
+| DC mean error at 0 FS with mismatch, six seeds | within 0.02 FS | seeds 1 to 6: 0.00337, 0.00048, 0.00096, 0.00144, 0.00048, 0.00048 FS | | | dcmean |
+| First-integrator inverter DC gain | at least 34 dB | 53.85 dB | 55.41 dB | 53.36 dB | gain |
+| First-integrator settling, 1.7 FS step | at most 90 ns | 58.3 ns | 73.3 ns | 54.3 ns | settle |
+| Inverter loop phase margin, int1 / int2 | at least 45 deg | 103.2 / 125.0 deg | 139.7 / 121.3 deg | 99.0 / 111.7 deg | stab1, stab2 |
+| Common-mode recovery from 100 mV of charge on Ci, int1 / int2 | at most 24 cycles | 8 / 9 | 8 / 8 | 13 / 10 | stab1, stab2 |
+| Output common-mode error with 10 nA (int1) and 1 nA (int2) drawn from the virtual grounds, int1 / int2 | at most 20 mV (project's own row) | 1.90 / 1.18 mV | 3.43 / 1.59 mV | 3.26 / 1.41 mV | stab1, stab2 |
+| Bias start-up (VCM settling) | at most 5 us | 1.71 (3.29) us | 2.51 (4.39) us | 2.93 (3.96) us | startup |
 | Quiescent current after trim (code) | within 8 % | 0.43 % (8) | 0.73 % (12) | 0.96 % (4) | trim |
+| Settling at ss, 1.32 V, -40 C | at most 90 ns (project's own row) | | 60.8 ns | | settle |
+| int2 common-mode recovery at ss, 1.14 V, 85 C | at most 24 cycles (project's own row) | | 12 | | stab2 |
 
-The untrimmed spread of the quiescent current is -12.3 % at ss and +16.3 % at ff; the trim bench also
-prints the drift from 27 C and 1.2 V to the corner's temperature and supply (-22.6 % at ss_cold,
-+20.8 % at ff_hot): the trim is set once, at 27 C and 1.2 V, and the rows above are judged with that
-code at the corner. The common-mode loops meet their rows, but at ff_hot they remove 0.41 (int1) and
-0.49 (int2) of the error a cycle, under the 0.5 aimed at. A whole-modulator run takes about
-10 CPU-minutes (`doc/notes/sim-dcmean-cpu.md`); `doc/verification.rst` has what CI simulates.
+The largest droop of VREFP within a cycle was 0.0024 mV (dcmean, with the pin fed through 10 Ohm and
+100 nF). The trim is set once, at 27 C and 1.2 V, and the rows above are judged with that code at the
+corner. The common-mode loops meet their rows; at ff_hot they remove 0.35 (int1) and 0.45 (int2) of
+the error a cycle, under the 0.5 aimed at. The two planted block faults are caught: int1 with one
+capacitor's top plates cut off fails LVS, and int2 with its CMFB inputs swapped fails
+int2_cm_stability. `doc/verification.rst` has what CI simulates and what it costs.
+
+### int1: schematic against extracted layout, tt
+
+| Figure | Schematic | Extracted layout |
+|---|---|---|
+| Inverter DC gain | 53.85 dB (`signoff sim signoff/watdsm.toml gain --corner tt`, commit f84c850) | 53.85 dB |
+| Settling, 1.7 FS step | 38.1 ns (`signoff sim ... settle --corner tt --schematic`, commit 2097e76) | 58.3 ns |
+| Common-mode recovery | 9 cycles (`signoff sim ... stab1 --corner tt --schematic`, commit 2097e76) | 8 cycles |
+| Supply power at -0.5 / 0 / +0.5 FS | 103.6 / 104.0 / 103.6 uW (`make power-schematic`, commit 591a1a3) | 105.9 / 106.5 / 106.1 uW |
+
+The extracted column is the clean-clone run above. The drawn int1 adds about 1.45 pF of wiring
+capacitance, mostly to VSS and between neighbouring lines; the settling slows by about half, from
+the virtual grounds' and outputs' wiring and from the gate wires that divide the floating batteries'
+coupling capacitors (`doc/notes/int1-layout-*.md`).
+
+### int1 layout
+
+![int1 layout](doc/int1_layout.png)
+
+int1 is drawn by `layout/int1.py` from the kit's PCells: 166.4 x 185.1 um (30,801 um2), DRC clean,
+LVS matched (150 devices, 28 ports), with 1.45 pF of extracted wiring capacitance (the clean-clone
+run's int1 check). The Cs1 and Ci1 units of both sides share one
+common-centroid array with a ring of dummy units, the halves are mirrored about the vertical axis,
+and the channel between the two transistor rows is drawn mirror-symmetric so that both sides see the
+same neighbours. The picture is made from the GDS by `layout/plot.py` (`make picture`).
+
+The corners were also crossed once outside CI (slow and cold at the high supply, fast and hot and
+slow and hot at the low supply, fast and cold at the high supply, and passives against transistors);
+`doc/crossings.rst` has every figure and what was mended.
 
 ## Departure from the specification
 
@@ -74,10 +107,11 @@ make main          # the whole modulator at tt: the three dc means and the power
 bash .ci/run       # installs what the checks use, then runs the test command, make check
 ```
 
-`make check` runs the Python tests, then `signoff run` whole on each configuration in `signoff/`,
+`make check` runs the Python tests, draws int1 (`make layout`), then runs `signoff run` whole on each configuration in `signoff/`,
 prints `signoff/pending` and its own wall time. `make bench BENCH=settle CORNER=ss_cold` runs one
-bench at one corner, and `make mismatch` runs dcmean's six mismatch samples at tt. `make main`
-exits non-zero while the model is not built, because its dcmean runs print no agreement with it
+bench at one corner, and `make mismatch` runs dcmean's six mismatch samples at tt. `make power-schematic` runs dcmean at tt
+with every block on its schematic, int1 too. `make main` and `make power-schematic`
+exit non-zero while the model is not built, because their dcmean runs print no agreement with it
 (the model_agreement row); the three means and the power are printed above that verdict.
 
 `signoff` is a tool this project needs and does not contain. It judges the project against the
@@ -93,9 +127,11 @@ is on the pending list, which is not a sign-off.
 | `rtl/dsm_ctrl.sv` | the control logic, run inside ngspice through d_cosim with Icarus (`circuits/ctrl.sp`) |
 | `benches/` | ngspice decks and the Python command benches that run them |
 | `watdsm/` | Python product code: the trim procedure and the bitstream measurements |
-| `tests/` | pytest tests of the Python code |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the notes on each design failure |
+| `layout/` | `int1.py`, the klayout.db script that draws int1 (`make layout`), and `plot.py`, which draws `doc/int1_layout.png` from its GDS (`make picture`) |
+| `signoff/` | the sign-off configurations (`watdsm.toml`, `int1.toml`), the locked limits and the pending list |
+| `crossings/` | the crossings' configuration and runner (`make crossings`, outside CI) |
+| `tests/` | pytest tests of the Python code; `tests/faults/` holds the planted faults' patches |
+| `doc/` | the design review, the crossings, what CI simulates, and the notes on each design failure |
 
 ## Ports
 
