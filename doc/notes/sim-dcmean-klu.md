@@ -45,12 +45,13 @@ three side by side with other work on the machine:
 | commit 70701dd (comparator breakpoints, TMAX 10 ns, klu) | tt, ss_cold, ff_hot at 0 FS | 407 s, 856 s (one stop and its retry), 479 s |
 | commit 70701dd | tt, ss_cold, ff_hot at +0.3 FS | 452 s, 501 s, 440 s |
 | commit cce9a40 (all three breakpoint sets, klu) | tt, ss_cold, ff_hot at +0.3 FS | 616 s, 658 s, 664 s |
-| commit 5ba5041 (now) | tt, ff_hot at +0.3 FS; ss_cold at 0 FS | 488 s, 516 s, 534 s |
+| commit 5ba5041 (now) | tt, ss_cold, ff_hot at +0.3 FS | 488 s, 645 s, 516 s |
+| commit 5ba5041 | ss_cold, 0 FS | 534 s |
 
-CPU time moves by about 10 % with the load on the machine, and the runs of commit 5ba5041 ran when
-it was lighter than for the others, so the slowest corner's 534 s (8.9 minutes) is under the
-specification's 9 minutes by a margin smaller than that spread. The first four runs on commit
-70701dd used a copy of its deck with the same numbers.
+CPU time moves by about 10 % with the load on the machine, and it depends on the input: at ss_cold the
+deck of commit 5ba5041 took 534 s at 0 FS and 645 s (10.7 minutes) at +0.3 FS. So the slowest run is
+still over the specification's 9 minutes. The first four runs on commit 70701dd used a copy of its
+deck with the same numbers.
 
 What it takes to reach 9 minutes with margin: the deck of commit 70701dd was 12 to 21 % faster than
 the old one, mostly from klu and the 10 ns cap, but the same cap on commit 741bddd let trapezoidal
@@ -68,7 +69,7 @@ mean at each corner:
 | corner | commit 5ba5041 | commit cce9a40 | commit 70701dd | TMAX 0.2 ns |
 |---|---|---|---|---|
 | tt | +0.30000 FS, 103.94 uW | +0.30000 FS, 103.80 uW | +0.30000 FS, 104.00 uW | +0.30000 FS, 103.54 uW, 1748 CPU-s |
-| ss_cold | (run at 0 FS: 0.00000 FS) | +0.30000 FS, 80.40 uW | +0.30000 FS, 80.49 uW | +0.30000 FS, 80.43 uW, 1647 CPU-s |
+| ss_cold | +0.30000 FS, 80.44 uW | +0.30000 FS, 80.40 uW | +0.30000 FS, 80.49 uW | +0.30000 FS, 80.43 uW, 1647 CPU-s |
 | ff_hot | +0.30000 FS, 140.87 uW | +0.30000 FS, 140.64 uW | +0.30000 FS, 140.81 uW | +0.30000 FS, 140.10 uW, 1739 CPU-s |
 
 At tt the 128 bits of commit 70701dd's run and of the 0.2 ns run were the same. The power differs by up

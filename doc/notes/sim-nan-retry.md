@@ -54,7 +54,7 @@ first order integration. Hand runs of dcmean's command, schematic, one thread ea
 | commit 70701dd: breakpoints 0.75 to 1.5 ns after each CLK fall (where the comparator decides), TMAX 10 ns, klu | tt, ss_cold, ff_hot at +0.3 and at 0 FS; tt mismatch samples 1 to 6 at 0 FS | 1 of 12, ss_cold at 0 FS, at 31.5682 us, 5.3 ns after a CLK fall (phi2 turning on) |
 | commit 741bddd: as 70701dd, and every 0.5 ns from 2.5 to 8 ns after each CLK fall (where phi2 turns on) | ss_cold at 0 and +0.3 FS | 1 of 2, ss_cold at +0.3 FS, at 1.3172 us in the reset phase |
 | commit cce9a40: as 741bddd with TMAX 4 ns | tt, ss_cold, ff_hot at +0.3 FS; tt at 0 FS; tt mismatch sample 6 | 1 of 6, ss_cold at 0 FS, at 10.0805 us, 1.95 ns after a CLK fall |
-| commit 5ba5041: phi1 breakpoints only, klu | tt, ff_hot at +0.3 FS; ss_cold at 0 FS | none |
+| commit 5ba5041: phi1 breakpoints only, klu | tt, ss_cold, ff_hot at +0.3 FS; ss_cold at 0 FS | none |
 
 Each stop had the same signature (a step of 5e-21 or 1.25e-20 s, 'cause unrecorded'). The
 breakpoints moved the stops to other events and other runs without making them rarer, and the
