@@ -53,12 +53,12 @@ deck of commit 5ba5041 took 534 s at 0 FS and 645 s (10.7 minutes) at +0.3 FS. S
 still over the specification's 9 minutes. The first four runs on commit 70701dd used a copy of its
 deck with the same numbers.
 
-What it takes to reach 9 minutes with margin: the deck of commit 70701dd was 12 to 21 % faster than
-the old one, mostly from klu and the 10 ns cap, but the same cap on commit 741bddd let trapezoidal
-ringing build up in a quiet stretch, and that run stopped there. The stops themselves cost a whole run each (sim-nan-retry.md),
-so a longer cap only pays once a retried step in ngspice no longer starts from a failed iterate. The
-phi1 grid alone holds about 65 points a cycle, a third of the run; it can shrink only where each
-corner's phi1 edge falls, which the deck does not know.
+What it takes to reach 9 minutes: the deck of commit 70701dd was 12 to 21 % faster than the old one,
+mostly from klu and the 10 ns cap, but the same cap on commit 741bddd let trapezoidal ringing build up
+in a quiet stretch, and that run stopped there. The stops themselves cost a whole run each (sim-nan-
+retry.md), so a longer cap only pays once a retried step in ngspice no longer starts from a failed
+iterate. The phi1 grid alone holds about 65 points a cycle, a third of the run; it can shrink only where
+each corner's phi1 edge falls, which the deck does not know.
 
 ## Check against a 0.2 ns step
 
