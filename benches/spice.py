@@ -1,5 +1,6 @@
 """Decks for the command benches: the corner's kit header, the cells, a bench body; ngspice in one thread."""
 
+import functools
 import os
 import re
 import subprocess
@@ -43,6 +44,12 @@ def subcircuits(text):
             re.finditer(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", text)}
 
 
+@functools.cache
+def netlist_cells():
+    """The subcircuits of the run's netlist, read once: every deck of a run includes the same file."""
+    return subcircuits(Path(NETLIST).read_text(errors="replace"))
+
+
 def schematics_for(body, defined):
     """Include lines for the blocks that the body instantiates and the netlist does not hold: a
     configuration that lists one block alone leaves its neighbours to the bench, as schematics."""
@@ -77,7 +84,7 @@ def deck(name, body, temp=None, vdd=None, params=None):
     if vdd is not None:
         lines.append(f".param vdd={vdd}")
     lines.append(f".include {NETLIST}")
-    cells = subcircuits(Path(NETLIST).read_text(errors="replace"))
+    cells = netlist_cells()
     lines += schematics_for(body, cells)
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
     body = inner_nets(re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), body), cells)

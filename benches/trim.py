@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from spice import schematics_for, subcircuits  # noqa: E402
+from spice import netlist_cells, schematics_for  # noqa: E402
 from watdsm.trim import IQ_TARGET, TrimError, trim  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -60,7 +60,7 @@ def simulate(name, temp, vdd, code, body, control):
         f".temp {temp}",
         f".param vdd={vdd}",
         f".include {NETLIST}",
-        *schematics_for(body, subcircuits(Path(NETLIST).read_text(errors="replace"))),
+        *schematics_for(body, netlist_cells()),
         "vdd vdd 0 {vdd}",
         BIAS.format(vim="{vdd/2}", **bits),
         body,
