@@ -7,7 +7,8 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dcmean
 
-.PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings
+.PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings \
+  spectrum sndr-levels long-runs
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -52,6 +53,19 @@ crossings: setup rtl
 
 ci:
 	bash .ci/run
+
+# the model's long runs, for built-in sets (ideal, budget) or files of param_ lines
+PARAMS ?= ideal budget
+
+spectrum: setup
+	$(PY) -m watdsm.longrun spectrum $(PARAMS)
+
+sndr-levels: setup
+	$(PY) -m watdsm.longrun levels $(PARAMS)
+
+# both, and the record doc/model_long_runs.txt
+long-runs: setup
+	$(PY) -m watdsm.longrun all $(PARAMS) --command 'make long-runs PARAMS="$(PARAMS)"'
 
 rtl: build/rtl/dsm_ctrl.vvp
 
