@@ -71,7 +71,7 @@ def run_spectrum(params, level):
     u, fin_bin = sine(POINTS, params, level)
     v = simulate(u, params)["v"]
     window = np.hanning(POINTS + 1)[:-1]
-    power = np.abs(np.fft.rfft(window * v)) ** 2 / (POINTS * np.sum(window) / 2) ** 2
+    power = np.abs(np.fft.rfft(window * v)) ** 2 / (np.sum(window) / 2) ** 2
     frequency = np.arange(power.size) * params.fs / POINTS
     signal, noise = band_powers(v, params, fin_bin)
     return frequency, power, spectrum_sndr(v, params, fin_bin), noise
@@ -103,7 +103,7 @@ def spectrum_figures(sets, figure_path):
     band = sets[0][1].band
     axes.axvline(band, color="gray", linestyle="--", linewidth=0.8)
     axes.set_xlim(sets[0][1].fs / POINTS, sets[0][1].fs / 2)
-    axes.set_ylim(-160, 10)
+    axes.set_ylim(-180, 10)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS (Hann, full-scale sine = 0)")
     axes.set_title(f"model spectrum, 1 kHz sine at the peak level, {POINTS} points", fontsize=9)
