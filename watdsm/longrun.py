@@ -18,7 +18,7 @@ SNDR_LIMIT = 68.0
 
 
 def budget_params():
-    """The loop at the noise budget's and the blocks' limits, with the plan's capacitors."""
+    """The loop at the blocks' limits and the noise budget, with the default capacitors."""
     ideal = Params()
     kt = BOLTZMANN * (ideal.temp + KELVIN)
     full_scale = 1.2
