@@ -14,6 +14,7 @@ KELVIN = 273.15
 
 PEAK_LEVELS = (-12.0, -9.0, -6.0, -5.0, -4.0, -3.5, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0)
 LOW_LEVELS = (-80.0, -70.0, -60.0, -50.0, -40.0)
+UNBOUNDED = ("gain1_db", "gain2_db", "swing1_fs", "swing2_fs")
 
 
 class ModelError(ValueError):
@@ -143,9 +144,6 @@ class Params:
             else:
                 text.append(f"param_{field.name} = {value!r}")
         return "\n".join(text) + "\n"
-
-
-UNBOUNDED = ("gain1_db", "gain2_db", "swing1_fs", "swing2_fs")
 
 
 def parse_value(name, raw):
