@@ -95,5 +95,12 @@ while k < 6
 end
 print gain
 print inv_gain_db inv_gain_hi_db
+
+* trip points: each virtual ground follows its own output at xo = 0
+alterparam xo=0
+reset
+op
+let trip_diff_mv = 1000*(v(xi.vgp) - v(xi.vgn))
+print trip_diff_mv
 .endc
 .end

@@ -99,6 +99,15 @@ def test_white_input_noise_lands_in_band_as_sigma_squared_over_osr():
     assert 10 * math.log10(added / expected) == pytest.approx(0.0, abs=1.0)
 
 
+def test_flicker_noise_lands_in_band_as_its_integral():
+    noisy = Params(ktc=False, inv1_flicker=1e-9)
+    u, fin_bin = sine(POINTS, noisy, -6.0)
+    edge = POINTS // (2 * noisy.osr)
+    added = inband_noise(noisy, -6.0) - inband_noise(IDEAL, -6.0)
+    expected = noisy.flicker1_fs2 * (math.log(edge / 3) - math.log((fin_bin + 2.5) / (fin_bin - 2.5)))
+    assert 10 * math.log10(added / expected) == pytest.approx(0.0, abs=1.5)
+
+
 def test_second_integrator_noise_is_shaped():
     noisy = Params(ktc=False, inv2_density=1.44e-6 / (math.pi * 0.5 * 40e6), beta2=0.5, inv2_ugb=40e6)
     assert noisy.noise2_fs == pytest.approx(1e-3, rel=1e-6)
@@ -116,6 +125,13 @@ def test_int2_scale_refers_noise_to_x1():
 def test_dc_mean_near_input(level):
     assert dc_mean(IDEAL, level) == pytest.approx(level, abs=0.005)
     assert dc_mean(Params(), level) == pytest.approx(level, abs=0.01)
+
+
+def test_int1_offset_moves_the_mean_by_itself():
+    leaky = Params(ktc=False, gain1_db=40.0, gain2_db=40.0)
+    for offset in (0.02, -0.02):
+        moved = dc_mean(Params(ktc=False, gain1_db=40.0, gain2_db=40.0, offset1_fs=offset), 0.3)
+        assert moved - dc_mean(leaky, 0.3) == pytest.approx(offset, abs=0.006)
 
 
 def test_comparator_offset_divided_by_loop_gain():

@@ -40,7 +40,9 @@ class Params:
     settle1: float = 0.0
     swing1_fs: float = math.inf
     swing2_fs: float = math.inf
+    offset1_fs: float = 0.0
     inv1_density: float = 0.0
+    inv1_flicker: float = 0.0
     inv1_ugb: float = 0.0
     beta1: float = 0.0
     inv2_density: float = 0.0
@@ -67,7 +69,7 @@ class Params:
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)!r}")
-        for name in ("ccm1", "ccm2", "inv1_density", "inv1_ugb", "inv2_density", "inv2_ugb", "comp_noise_fs"):
+        for name in ("ccm1", "ccm2", "inv1_density", "inv1_flicker", "inv1_ugb", "inv2_density", "inv2_ugb", "comp_noise_fs"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative, not {getattr(self, name)!r}")
         for name in ("beta1", "beta2"):
@@ -109,6 +111,14 @@ class Params:
         """rms of e2 per sample in FS of x1: the same sum for int2, divided by int2_scale FS."""
         return sampled_noise(self.cs2, self.ccm2, self.inv2_density, self.beta2, self.inv2_ugb,
                              self.temp, self.ktc) / (self.int2_scale * self.full_scale)
+
+    @property
+    def flicker1_fs2(self):
+        """K of e1's 1/f part in FS^2: S(f) = K / f from the two int1 inverters, 2 inv1_flicker / FS^2.
+
+        The inverters' low-frequency noise reaches the input unsampled: nothing in the loop cancels it.
+        """
+        return 2 * self.inv1_flicker / self.full_scale ** 2
 
     @property
     def band(self):
@@ -180,13 +190,14 @@ def simulate(u, params, seed=0):
 
     # noise sequences
     rng = np.random.default_rng(seed)
-    e1 = params.noise1_fs * rng.standard_normal(count)
+    e1 = params.noise1_fs * rng.standard_normal(count) + flicker(params.flicker1_fs2, params.fs, count, rng)
     e2 = params.noise2_fs * rng.standard_normal(count)
     comparator = params.comp_offset_fs + params.comp_noise_fs * rng.standard_normal(count)
 
     p1, p2, g1 = params.leak1, params.leak2, params.gain1
     a1, a2 = params.a1, params.a2
     limit1, limit2 = params.swing1_fs, params.swing2_fs
+    offset = params.offset1_fs
 
     x1_out = [0.0] * count
     x2_out = [0.0] * count
@@ -198,11 +209,25 @@ def simulate(u, params, seed=0):
         v = 1.0 if y + cn >= 0 else -1.0
         x1_out[n], x2_out[n], y_out[n], v_out[n] = x1, x2, y, v
 
-        x1, x2 = p1 * x1 + g1 * (un - v) + e1n, p2 * x2 + x1 + e2n
+        x1, x2 = p1 * x1 + g1 * (un + offset - v) + e1n, p2 * x2 + x1 + e2n
         x1 = min(max(x1, -limit1), limit1)
         x2 = min(max(x2, -limit2), limit2)
 
     return {"v": np.array(v_out), "x1": np.array(x1_out), "x2": np.array(x2_out), "y": np.array(y_out)}
+
+
+def flicker(k, fs, count, rng):
+    """count samples of noise whose one-sided density is k / f, from white noise shaped in frequency.
+
+    Unit white noise at fs has a one-sided density of 2 / fs, so each bin is scaled by sqrt(k / f * fs / 2).
+    The DC bin is left out.
+    """
+    if k == 0:
+        return np.zeros(count)
+    frequency = np.fft.rfftfreq(count, 1 / fs)
+    scale = np.zeros(frequency.size)
+    scale[1:] = np.sqrt(k / frequency[1:] * fs / 2)
+    return np.fft.irfft(np.fft.rfft(rng.standard_normal(count)) * scale, count)
 
 
 def tone_bin(points, params):
