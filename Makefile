@@ -7,7 +7,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dcmean
 
-.PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings
+.PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings trim-sweep
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -49,6 +49,13 @@ CROSSING_RUNS ?= $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(b):$
 
 crossings: setup rtl
 	python3 crossings/run.py --jobs 3 $(CROSSING_RUNS)
+
+# every trim code at each corner's process, 27 C and 1.2 V, gathered into doc/trim_sweep.csv and .png
+trim-sweep: setup layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/watdsm.toml trimsweep --corner $$corner --samples 0 --out build/signoff/trimsweep_$$corner || exit 1; \
+	done
+	$(PY) doc/trim_sweep.py
 
 ci:
 	bash .ci/run

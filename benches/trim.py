@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from spice import netlist_cells, schematics_for  # noqa: E402
-from watdsm.trim import IQ_TARGET, TrimError, trim  # noqa: E402
+from watdsm.trim import IQ_TARGET, Tester, TrimError, trim  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
@@ -82,7 +82,7 @@ def simulate(name, temp, vdd, code, body, control):
     return dict(re.findall(r"(?m)^(\w+) = (\S+)", text))
 
 
-class Tester:
+class SpiceTester(Tester):
     """IMON held at VDD/2, read as the current the pin sinks."""
 
     def __init__(self):
@@ -120,7 +120,7 @@ def quiescent(name, temp, vdd, code, sweep=False):
 
 def main():
     try:
-        result = trim(Tester())
+        result = trim(SpiceTester())
         for line in result.log:
             print("# " + line)
         trimmed = quiescent("iq_trimmed", 27, 1.2, result.code, sweep=True)
