@@ -57,11 +57,13 @@ standard output, and a rejection goes to standard error.
      - Meaning
    * - 0
      - trimmed, the result line gives the code and the residual
-   * - 1
-     - out of trim range, the part is not to be used
    * - 2
      - rejected, a reading was garbled, out of range or missing, the input held no readings, a file
        could not be read or written, or the command line was wrong
+   * - 3
+     - out of trim range, the part is not to be used
+
+Status 1 is Python's own, for a crash of the tool. No search result gives it.
 
 .. list-table::
    :header-rows: 1

@@ -209,6 +209,13 @@ def test_an_empty_input_is_rejected(tmp_path, capsys, lines):
     assert "no readings" in capsys.readouterr().err and "no readings" in log
 
 
+def test_a_file_that_is_not_text_is_rejected(tmp_path, capsys):
+    readings = tmp_path / "readings.txt"
+    readings.write_bytes(b"code 8 imon 3.3e-7\n\xff\xfe\x00\x81\n")
+    assert main(["--log", str(tmp_path / "station.log"), str(readings)]) == REJECTED
+    assert "garbled, not text" in capsys.readouterr().err
+
+
 def test_a_missing_readings_file_is_rejected(tmp_path, capsys):
     status = main(["--log", str(tmp_path / "station.log"), str(tmp_path / "absent.txt")])
     assert status == REJECTED
@@ -268,6 +275,10 @@ def test_module_prompt_reads_a_garbled_answer_again_then_gives_up(tmp_path):
     assert "code  8: reading '3.3e-7x' rejected" in log
     assert "code  8: imon 330.00 na" in log
     assert log.splitlines()[-1] == "rejected: no reading for code 12: the input ended"
+
+
+def test_module_exit_status_tells_a_crash_from_a_result():
+    assert 1 not in (TRIMMED, REJECTED, OUT_OF_RANGE)
 
 
 def test_module_needs_one_source(tmp_path):

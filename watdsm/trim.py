@@ -13,9 +13,10 @@ IMON_HIGH = 2e-6
 CODES = 16
 LIMIT_PCT = 4.0
 
+# exit status 1 is left to python itself, for a crash
 TRIMMED = 0
-OUT_OF_RANGE = 1
 REJECTED = 2
+OUT_OF_RANGE = 3
 
 
 class TrimError(RuntimeError):
@@ -103,6 +104,8 @@ class PromptTester(Tester):
             return self.ask(f"imon at code {code} (A): ")
         except EOFError:
             raise TrimError(f"no reading for code {code}: the input ended") from None
+        except UnicodeDecodeError:
+            raise TrimError(f"garbled reading at code {code}: not text") from None
 
 
 READING = re.compile(r"code\s+(\S+)\s+imon\s+(\S+)", re.I)
@@ -144,7 +147,7 @@ def arguments(argv):
         description="Find the TRIM code that brings the IMON current nearest its target, and log each reading.",
         epilog="A reading line is 'code N imon AMPERES', for instance 'code 5 imon 331.2e-9': the current that "
                "IMON sinks, held at VDD/2, with TRIM set to N (0 to 15). Blank lines and text after # are passed "
-               "over. Exit status: 0 trimmed, 1 out of trim range, 2 a reading or the command line rejected.")
+               "over. Exit status: 0 trimmed, 2 a reading or the command line rejected, 3 out of trim range.")
     parser.add_argument("readings", nargs="?",
                         help="file of reading lines 'code N imon AMPERES', or - for standard input")
     parser.add_argument("--prompt", action="store_true", help="ask for each reading at the terminal")
@@ -158,13 +161,15 @@ def arguments(argv):
 def tester_for(options, source):
     if options.prompt:
         return PromptTester()
-    if options.readings == "-":
-        return table(sys.stdin, source)
     try:
+        if options.readings == "-":
+            return table(sys.stdin, source)
         with open(options.readings) as file:
             return table(file, source)
     except OSError as error:
         raise TrimError(f"cannot read {source}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise TrimError(f"{source}: garbled, not text") from None
 
 
 def main(argv=None):
