@@ -5,9 +5,15 @@ import os
 import shutil
 import sys
 
-from spice import ROOT, SimulationError, TrimError, FOLDER, VDD, bench_body, code_params, deck, finish, start, trimmed_code
+from spice import (ROOT, SimulationError, TrimError, FOLDER, TEMP, VDD, bench_body, code_params, deck, finish, simulate,
+                   start, trimmed_code, values)
 from watdsm.bitstream import (MeasureError, crossings, dout_bits, largest_droop, mean_power, read_table,
                               triangular_mean)
+from watdsm.model import ModelError, Params, dc_mean
+
+# the first bit read is the decision made 31 cycles after the integrators are released: READY rises on the
+# 32nd clk rise, and dout then holds the decision of the clk fall before it
+MODEL_SKIP = 31
 
 COLUMNS = ["clk", "dout", "ready", "i_vdd", "i_vref", "vrefp"]
 
@@ -39,6 +45,24 @@ def measure(vrefp):
     return mean, power, droop
 
 
+def model_mean(uin, vrefp, code):
+    """The model's mean at this input from this corner's op and ac runs: int1's gain and trip points and the
+    capacitors; the rest of the loop ideal and noiseless, as the transient is."""
+    gain = values(simulate("int1_gain", bench_body("int1_gain"), params=code_params(code)))
+    caps = values(simulate("caps", bench_body("caps"), params=code_params(code)))
+    try:
+        gain_db, trip = gain["inv_gain_db"], gain["trip_diff_mv"] * 1e-3
+        cs1, ccm1 = caps["c_cs1"], caps["c_ccm1"]
+        params = Params(full_scale=vrefp, temp=TEMP, gain1_db=gain_db, gain2_db=gain_db, ktc=False,
+                        cs1=cs1, ci1=caps["c_ci1"], ccm1=ccm1, cs2=caps["c_cs2"], ci2=caps["c_ci2"], ccm2=caps["c_ccm2"],
+                        offset1_fs=-trip * (cs1 + ccm1) / cs1 / vrefp)
+    except KeyError as missing:
+        raise MeasureError(f"the model's op and ac runs printed no {missing}") from None
+    print("# model: measured here gain1_db, offset1_fs (int1's trip points), cs1, ci1, ccm1, cs2, ci2, ccm2; "
+          "nominal gain2_db (int1's), settling complete, no noise, comparator offset 0, swings unbounded")
+    return dc_mean(params, uin, skip=MODEL_SKIP, count=128)
+
+
 def main():
     try:
         uin = float(os.environ["SIGNOFF_DC_FS"])
@@ -61,7 +85,8 @@ def main():
         params = {"uin": uin, "vref_board": vrefp, "vicm_offset": offset, **code_params(code)}
         finish(name, start(name, deck(name, bench_body(name), params=params)))
         mean, power, droop = measure(vrefp)
-    except (SimulationError, MeasureError, TrimError) as failure:
+        modelled = model_mean(uin, vrefp, code)
+    except (SimulationError, MeasureError, TrimError, ModelError) as failure:
         print(f"# dcmean failed: {failure}")
         return 1
     print(f"trim_code = {code}")
@@ -69,6 +94,8 @@ def main():
     print(f"err_fs = {abs(mean - uin):.5f}")
     print(f"p_uw = {power * 1e6:.2f}")
     print(f"vref_droop_mv = {droop * 1e3:.4f}")
+    print(f"model_mean_fs = {modelled:+.5f}")
+    print(f"agree_fs = {abs(modelled - mean):.5f}")
     return 0
 
 

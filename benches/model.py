@@ -37,6 +37,12 @@ def capacitors(code):
             for name in ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3")}
 
 
+def summer(code):
+    """Each state's weight at the comparator against the input's, from the summer's own capacitors."""
+    found = values(simulate("summer_ac", bench_body("summer_ac"), params=code_params(code)))
+    return figure(found, "ratio_x1", "summer_ac"), figure(found, "ratio_x2", "summer_ac")
+
+
 def gain(code):
     found = values(simulate("int1_gain", bench_body("int1_gain"), params=code_params(code)))
     return figure(found, "inv_gain_db", "int1_gain"), figure(found, "trip_diff_mv", "int1_gain")
@@ -107,13 +113,14 @@ def main():
     try:
         code = trimmed_code("model")
         caps = capacitors(code)
+        ratio_x1, ratio_x2 = summer(code)
         gain_db, trip_mv = gain(code)
         fc, margin = crossover(code)
         white, flicker, iq = inverter_noise(code)
     except (SimulationError, TrimError, MeasureError) as failure:
         print(f"# model failed: {failure}")
         return 1
-    measured += ["gain1_db", "cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "settle1", "inv1_density", "inv1_flicker",
+    measured += ["a1", "a2", "gain1_db", "cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "settle1", "inv1_density", "inv1_flicker",
                  "inv1_ugb", "comp_noise_fs"]
 
     # the gate couplings and switches on each virtual ground, about 0.1 pf, from the inverter's sizes
@@ -124,6 +131,7 @@ def main():
     scale2 = caps["cs2"] / caps["ci2"]
     try:
         params = Params(
+            a1=ratio_x1 * scale1, a2=ratio_x2 * scale1 * scale2,
             full_scale=VDD, temp=TEMP, gain1_db=gain_db, gain2_db=gain_db,
             cs1=caps["cs1"], ci1=caps["ci1"], ccm1=caps["ccm1"], cs2=caps["cs2"], ci2=caps["ci2"], ccm2=caps["ccm2"],
             settle1=math.exp(-2 * math.pi * fc * T_INTEGRATE),
