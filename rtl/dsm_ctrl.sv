@@ -20,15 +20,34 @@ module dsm_ctrl #(
     logic [1:0] sync;
     logic rst_sync_n;
     logic [COUNT_BITS-1:0] count;
+    logic [7:0] signature;
 
     assign rst_n = en & bias_ok;
 
+    // power-up signature
+    // With en and bias_ok high from power-up, rst_n never falls and every register starts at random.
+    // Until the signature holds its pattern, each clk rise restarts the synchroniser, whose low output
+    // then resets the rest, so that state is cleared without a reset edge (missed once in 256 at random).
+    // Each bit is a different function of en and bias_ok, all fixed while rst_n is high, because
+    // synthesis merged the flops of a constant pattern into two.
+    localparam logic [7:0] SIGNATURE = 8'b0101_0101;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            signature <= ~SIGNATURE;
+        else
+            signature <= {~(en | bias_ok), en | bias_ok, ~rst_n, rst_n, ~bias_ok, bias_ok, ~en, en};
+    end
+
     // reset synchroniser: asserts at once, releases on the second clk rise
+    // The match is tested for true, so an unknown signature in simulation restarts it as a wrong one does.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             sync <= 2'b00;
-        else
+        else if (signature == SIGNATURE)
             sync <= {sync[0], 1'b1};
+        else
+            sync <= 2'b01;
     end
 
     assign rst_sync_n = sync[1];
