@@ -7,7 +7,7 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dcmean
 
-.PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings
+.PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings flow
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -52,6 +52,10 @@ crossings: setup rtl
 
 ci:
 	bash .ci/run
+
+# dsm_ctrl through the kit's stock flow: slack at both corners, route violations
+flow: setup
+	signoff sim signoff/watdsm.toml flow
 
 rtl: build/rtl/dsm_ctrl.vvp
 
