@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dcmean
 
 .PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings trim-sweep \
-  spectrum sndr-levels long-runs
+  spectrum sndr-levels long-runs flow
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -73,6 +73,10 @@ sndr-levels: setup
 # both, and the record doc/model_long_runs.txt
 long-runs: setup
 	$(PY) -m watdsm.longrun all $(PARAMS) --command 'make long-runs PARAMS="$(PARAMS)"'
+
+# dsm_ctrl through the kit's stock flow: slack at both corners, route violations
+flow: setup
+	signoff sim signoff/watdsm.toml flow
 
 rtl: build/rtl/dsm_ctrl.vvp
 
