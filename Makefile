@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dcmean
 
 .PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings trim-sweep \
-  spectrum sndr-levels long-runs flow
+  spectrum sndr-levels long-runs model-corners flow
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -69,6 +69,18 @@ spectrum: setup
 
 sndr-levels: setup
 	$(PY) -m watdsm.longrun levels $(PARAMS)
+
+# the model bench at each corner, then both long runs on the ideal loop and the three corners' parameters
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-corners: setup rtl layout
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/watdsm.toml model --corner $$corner --samples 0 --out build/signoff/model_$$corner || exit 1; \
+	  grep '^param_' build/signoff/model_$$corner/spec/model/$$corner/command.log > build/model/$$corner.txt || exit 1; \
+	done
+	$(PY) -m watdsm.longrun all ideal $(foreach corner,$(MODEL_CORNERS),build/model/$(corner).txt) \
+	  --command 'make model-corners'
 
 # both, and the record doc/model_long_runs.txt
 long-runs: setup
