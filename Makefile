@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 BENCH ?= dcmean
 
 .PHONY: main bench mismatch power-schematic test check ci rtl layout picture setup clean crossings trim-sweep \
-  spectrum sndr-levels long-runs model-corners flow
+  spectrum sndr-levels long-runs model-corners dc-transfer flow
 
 # the whole modulator at typical: three dc means and the power
 main: setup rtl
@@ -69,6 +69,13 @@ spectrum: setup
 
 sndr-levels: setup
 	$(PY) -m watdsm.longrun levels $(PARAMS)
+
+# the dc transfer on transistors at tt, nine inputs four at a time, gathered into doc/dc_transfer.csv and .png
+DC_INPUTS ?= -0.8,-0.6,-0.4,-0.2,0.0,0.2,0.4,0.6,0.8
+
+dc-transfer: setup rtl layout
+	-signoff sim signoff/watdsm.toml dcmean -j 4 --corner tt --samples 0 --at dc_fs=$(DC_INPUTS) --out build/signoff/dc_transfer
+	$(PY) doc/dc_transfer.py
 
 # the model bench at each corner, then both long runs on the ideal loop and the three corners' parameters
 MODEL_CORNERS := tt ss_cold ff_hot
