@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import shutil
 import sys
 
@@ -63,6 +64,13 @@ def model_mean(uin, vrefp, code):
     return dc_mean(params, uin, skip=MODEL_SKIP, count=128)
 
 
+def cpu_seconds():
+    """User and system time of this command and every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     try:
         uin = float(os.environ["SIGNOFF_DC_FS"])
@@ -96,6 +104,7 @@ def main():
     print(f"vref_droop_mv = {droop * 1e3:.4f}")
     print(f"model_mean_fs = {modelled:+.5f}")
     print(f"agree_fs = {abs(modelled - mean):.5f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 
