@@ -5,7 +5,7 @@ The model in ``watdsm/model.py`` runs the modulator's loop one sample at a time,
 scale (FS, VREFP - VSS as a differential peak). Both integrators delay, and the input is fed forward
 to the comparator::
 
-    x1[n+1] = p1 x1[n] + g1 (u[n] - v[n]) + e1[n]
+    x1[n+1] = p1 x1[n] + g1 (u[n] + offset1 - v[n]) + e1[n]
     x2[n+1] = p2 x2[n] + x1[n] + e2[n]
     y[n]    = a1 x1[n] + a2 x2[n] + u[n]
     v[n]    = sign(y[n] + offset + noise[n])
@@ -32,7 +32,10 @@ the kT/C of Cs and Ccm (two phases and two sides) and the two inverters' noise a
 
 S is an inverter's input-referred white density from .noise (V^2/Hz), beta the feedback factor of the
 integrating phase and f_u the inverter's unity-gain frequency, so beta f_u (pi/2) is the noise
-bandwidth of the closed loop. e1 is sigma1 / FS. e2 is sigma2 / (int2_scale FS), where int2_scale is
+bandwidth of the closed loop. e1 is sigma1 / FS plus the first integrator's 1/f noise, whose
+density is 2 K1 / f in V^2/Hz at the input (K1 from .noise for each of the two inverters), divided
+by FS^2. The 1/f part is added without sampling, and nothing in the loop cancels it. offset1 is the first
+integrator's input-referred offset in FS. e2 is sigma2 / (int2_scale FS), where int2_scale is
 the voltage on int2's input for one FS of x1, divided by FS. With the states scaled by k1 = Ci1/Cs1,
 int1's output carries x1 FS / k1, so int2_scale is Cs1/Ci1 (0.125 for the planned capacitors). The
 default of 1.0 is the unscaled loop. The comparator's offset and noise are referred to y in FS.
@@ -93,6 +96,10 @@ in 0 to 1 (1 excluded), and each pole must lie in 0 to 1. Anything else raises `
      - V^2/Hz
      - 0
      - inverter input-referred white noise density from .noise
+   * - inv1_flicker
+     - V^2
+     - 0
+     - K1 of the first integrator's inverter, input-referred 1/f density K1 / f from .noise
    * - inv1_ugb, inv2_ugb
      - Hz
      - 0
@@ -101,6 +108,10 @@ in 0 to 1 (1 excluded), and each pole must lie in 0 to 1. Anything else raises `
      - 1
      - 0
      - feedback factor of the integrating phase
+   * - offset1_fs
+     - FS
+     - 0
+     - input-referred offset of the first integrator, added to the input
    * - int2_scale
      - 1
      - 1.0
