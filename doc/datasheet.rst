@@ -128,7 +128,7 @@ Operating conditions
 
 With VREFP tied to VDD the full scale follows the supply. A reference below VDD was run once, at
 ss, 1.14 V, -40 C with VREFP at 1.0 V, and met the DC-mean row at 0 and +0.5 FS (``make crossings
-CROSSINGS=`` on commit 8babae7, schematic; *Crossings*, section Results). The largest droop of VREFP
+CROSSINGS=`` on commit 8babae7, schematic, in *Crossings*, section Results). The largest droop of VREFP
 within a clock cycle was 0.0024 mV with the feed above (dcmean in the clean-clone run of commit
 7949086, extracted int1), so the macro has no decoupling capacitor of its own on VREFP.
 
@@ -410,7 +410,7 @@ The specification asks for the comparator's noise as an estimate from .noise. ng
 analyse the noise of a regenerating latch, so the model takes the summer's sampled kT/C, doubled,
 as described under Noise estimate. The comparator's offset enters the model runs at the corners as
 zero. With a 5 mV offset at the summing node and the other blocks at their budgets, the model gave
-82.8 dB peak SNDR (``make long-runs PARAMS="ideal budget"`` at commit 9b43417, model; *Behavioural
+82.8 dB peak SNDR (``make long-runs PARAMS="ideal budget"`` at commit 9b43417, model, in *Behavioural
 model*, section Long runs).
 
 The specification asks for the model's parameters from the extracted core. The gain is taken from
