@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn by reviewers who saw only the specification and
-the plan. They worked concrete cases through it by hand and reported the faults below (R1 to R12),
-and the plan was fixed. A second reading of the plan and the specification, also by hand, found R13;
+the plan. They worked concrete cases through it step by step and reported the faults below (R1 to R12),
+and the plan was fixed. A second reading of the plan and the specification found R13;
 R14 comes from the record of CI's first runs of the whole circuit. The fixes for both were read once
 more against the specification and the revised plan, which found R15 to R19. R20 to R29 come from a reading of the first landed circuit and its CI run (below). Each row names the test
 or run that now covers it; where that test is still to come, the row says so and the item is listed in
@@ -80,8 +80,9 @@ or run that now covers it; where that test is still to come, the row says so and
      - Blocks logic_bench and the EN promise.
      - Asynchronous reset rst_n = EN AND bias_ok, released through a two-flop synchroniser. The
        integrator reset is also forced by EN low in transistors, so it holds before the logic has run.
-     - ``benches/ctrl.sp`` (EN low mid-run, CLK stopped). The logic's own reset test in Icarus is still
-       to come (logic_bench).
+     - ``benches/ctrl.sp`` (EN low mid-run, CLK stopped) and the rtl bench (logic_bench), whose Icarus
+       reset test found that with EN and bias_ok high from t = 0 no reset edge comes at all; dsm_ctrl
+       now restarts its sequence from a power-up signature (``doc/notes/logic-power-up-without-reset.md``).
    * - R10
      - VCM from a 1 uA divider moves by tens of mV when Cs1 is reset to it, and a decoupling cap big
        enough to stop that settles too slowly for READY.
@@ -94,8 +95,9 @@ or run that now covers it; where that test is still to come, the row says so and
        at k2 = 16.
      - Costs SNDR margin.
      - k2 = 20 (Cs2/Ci2 = 0.4, Ca2 = 16.1 Cb3); comparator offset sigma <= 5 mV.
-     - ``benches/comparator.sp``; a 12-seed estimate outside CI gave 3.4 mV sigma. The model bench,
-       which takes the comparator's offset, is still to come.
+     - ``benches/comparator.sp``; a 12-seed estimate outside CI gave 3.4 mV sigma. The model bench
+       takes the comparator's offset as 0 at a corner, which has no mismatch (``signoff/pending``,
+       model-comparator).
    * - R12
      - About 350 devices over 192 cycles is about 5 minutes a run, and the plan's CI came to about
        200 CPU-minutes.
@@ -158,7 +160,7 @@ or run that now covers it; where that test is still to come, the row says so and
        and undercounted the logic's bench and flow: about 185 CPU-minutes in all.
      - Costs CI time.
      - The table of what CI simulates is kept in ``doc/verification.rst``; the model and the logic's
-       bench and flow are not built yet, so their runs are not in CI.
+       bench and flow are in that table.
      - ``doc/verification.rst``; CI wall time, printed by ``.ci/run``.
 
 Third review: the first landing
@@ -250,6 +252,8 @@ eased.
      - .noise at the integrating phase reads the inverter at an operating point that rshunt and the
        switches' leakage set, not the loop.
      - The model's SNDR judged on a wrong noise figure.
-     - The model bench is to take the inverter's noise at the reset operating point. The model is not
-       built yet, so this test comes with it (``signoff/pending``).
-     - The model bench, still to come.
+     - The model bench takes each stack device's noise at the reset operating point, turns it back into
+       a drain current through the output impedance and refers it to the input through the stack's
+       transconductance; the model applies phi2's feedback factor and crossover as the noise bandwidth.
+       The bench fails when the reset current is more than 25 % off 8 uA.
+     - The model bench (model_sndr) at every corner.
