@@ -1,4 +1,4 @@
-capacitors of the integrators and the summer at the corner, from their current at 1 mhz
+capacitors of the integrators, the inverters' gate coupling and the summer at the corner, from their current at 1 mhz
 * one source and one capacitor group each, bottom plate grounded as in the circuits
 vcs1 ncs1 0 dc 0 ac 1
 xcs1a ncs1 0 cap_cmim w=10u l=10u
@@ -34,11 +34,15 @@ vca2 nca2 0 dc 0 ac 1
 xca2 nca2 0 cap_cmim w=14.63u l=14.63u
 vcb3 ncb3 0 dc 0 ac 1
 xcb3 ncb3 0 cap_cmim w=3.6u l=3.6u
+vccn nccn 0 dc 0 ac 1
+xccn nccn 0 cap_cmim w=8.2u l=8.2u
+vccp nccp 0 dc 0 ac 1
+xccp nccp 0 cap_cmim w=14.2u l=14.2u
 
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
-foreach name cs1 ci1 ccm1 cs2 ci2 ccm2 ca1 ca2 cb3
+foreach name cs1 ci1 ccm1 cs2 ci2 ccm2 ca1 ca2 cb3 ccn ccp
   let c_$name = mag(i(v$name))/(2*pi*1e6)
   print c_$name
 end

@@ -6,7 +6,8 @@ import sys
 
 import numpy as np
 
-from spice import FOLDER, TEMP, VDD, SimulationError, TrimError, bench_body, code_params, simulate, trimmed_code, values
+from spice import (FOLDER, TEMP, VDD, SimulationError, TrimError, bench_body, code_params, netlist_cells, simulate,
+                   trimmed_code, values)
 from watdsm.model import BOLTZMANN, KELVIN, ModelError, Params, dynamic_range, peak_sndr
 from watdsm.trim import IQ_TARGET
 
@@ -18,7 +19,10 @@ SWING_SIDE = 0.2
 IQ_TOLERANCE = 0.25
 WHITE_BAND = (2e6, 2e7)
 FLICKER_BAND = (100.0, 2e3)
-STACK = ["xps", "xpi", "xpc", "xnc", "xni", "xns"]
+# the p-side inverter's stack: each device's gate and channel nets, inside xip where not a port of int1
+STACK = {"xps": ("vbps", ("vrp", "vdd")), "xpi": ("gp", ("np", "vrp")), "xpc": ("vbpc", ("outp", "np")),
+         "xnc": ("vbnc", ("outp", "nn")), "xni": ("gn", ("nn", "vrn")), "xns": ("vbns", ("vrn", "vss"))}
+INSIDE = {"vrp", "gp", "np", "nn", "gn", "vrn"}
 
 
 class MeasureError(RuntimeError):
@@ -34,7 +38,7 @@ def figure(found, name, deck):
 def capacitors(code):
     found = values(simulate("caps", bench_body("caps"), params=code_params(code)))
     return {name: figure(found, f"c_{name}", "caps")
-            for name in ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3")}
+            for name in ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3", "ccn", "ccp")}
 
 
 def summer(code):
@@ -67,22 +71,67 @@ def read_columns(name, count):
     return table[:, 0], table[:, 1::2]
 
 
-def inverter_noise(code):
+def model_of(role):
+    return "sg13_lv_pmos" if role.startswith("xp") else "sg13_lv_nmos"
+
+
+def stack_devices():
+    """Each stack role's device instances in the run's int1: xi.xip.ROLE on the schematic, and on the flat
+    extraction every finger whose gate and channel nets are the role's."""
+    body = netlist_cells().get("int1", "")
+    if re.search(r"(?im)^x\S*\s.*\binv\s*$", body):
+        return {role: [f"n.xi.xip.{role}.n{model_of(role)}"] for role in STACK}
+
+    def net(name):
+        return f"xip_{name}" if name in INSIDE else name
+
+    found = {role: [] for role in STACK}
+    for line in body.lower().split("\n"):
+        words = line.split()
+        if len(words) < 6 or not words[0].startswith("x"):
+            continue
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        for role, (gate_net, channel) in STACK.items():
+            if model == model_of(role) and gate == net(gate_net) and {drain, source} == {net(n) for n in channel}:
+                found[role].append(f"n.xi.{words[0]}.n{model}")
+    missing = [role for role, devices in found.items() if not devices]
+    if missing:
+        raise MeasureError(f"no device of the stack role {', '.join(missing)} in the run's int1")
+    return found
+
+
+def noise_body(devices):
+    def total(role, quantity):
+        return " + ".join(f"@{device}[{quantity}]" for device in devices[role])
+
+    stack = [f"let iq_ua = 1e6*abs({total('xps', 'ids')})",
+             f"let gm_n_us = 1e6*({total('xni', 'gm')})", f"let gm_p_us = 1e6*({total('xpi', 'gm')})",
+             f"let cgg_n_ff = 1e15*({total('xni', 'cgg')})", f"let cgg_p_ff = 1e15*({total('xpi', 'cgg')})",
+             "print iq_ua gm_n_us gm_p_us cgg_n_ff cgg_p_ff"]
+    every = [device for role in STACK for device in devices[role]]
+    noise = ["wrdata stack.txt " + " ".join(f"onoise_{device}" for device in every)]
+    body = bench_body("int1_noise")
+    body = body.replace("* stack: the bench writes the device lines here", "\n".join(stack))
+    return body.replace("* noise: the bench writes the device lines here", "\n".join(noise)), len(every)
+
+
+def inverter_noise(code, caps):
     """Input-referred density of one int1 inverter at the reset operating point: white floor and 1/f K.
 
     Each stack device's noise at the output is turned back into a drain current by the output impedance
     and referred to the input by the stack's transconductance, each gate's through its coupling capacitor.
     """
-    found = values(simulate("int1_noise", bench_body("int1_noise"), params=code_params(code)))
+    body, count = noise_body(stack_devices())
+    found = values(simulate("int1_noise", body, params=code_params(code)))
     iq = figure(found, "iq_ua", "int1_noise") * 1e-6
     if abs(iq - IQ_TARGET) > IQ_TOLERANCE * IQ_TARGET:
         raise MeasureError(f"the reset operating point carries {iq * 1e6:.2f} ua, not {IQ_TARGET * 1e6:.0f} ua "
                            f"within {IQ_TOLERANCE:.0%}")
-    coupling_n = 100e-15 / (100e-15 + figure(found, "cgg_n_ff", "int1_noise") * 1e-15)
-    coupling_p = 300e-15 / (300e-15 + figure(found, "cgg_p_ff", "int1_noise") * 1e-15)
+    coupling_n = caps["ccn"] / (caps["ccn"] + figure(found, "cgg_n_ff", "int1_noise") * 1e-15)
+    coupling_p = caps["ccp"] / (caps["ccp"] + figure(found, "cgg_p_ff", "int1_noise") * 1e-15)
     gm = (figure(found, "gm_n_us", "int1_noise") * coupling_n + figure(found, "gm_p_us", "int1_noise") * coupling_p) * 1e-6
 
-    frequency, stack = read_columns("stack.txt", len(STACK))
+    frequency, stack = read_columns("stack.txt", count)
     frequency_z, impedance = read_columns("impedance.txt", 1)
     if not np.allclose(frequency, frequency_z):
         raise MeasureError("the noise and impedance sweeps differ")
@@ -116,7 +165,7 @@ def main():
         ratio_x1, ratio_x2 = summer(code)
         gain_db, trip_mv = gain(code)
         fc, margin = crossover(code)
-        white, flicker, iq = inverter_noise(code)
+        white, flicker, iq = inverter_noise(code, caps)
     except (SimulationError, TrimError, MeasureError) as failure:
         print(f"# model failed: {failure}")
         return 1

@@ -100,38 +100,50 @@ locked common-mode rows (int1_cm_stability, int2_cm_stability) are judged on thi
 ## Set-up and use
 
 Two commands do everything on a fresh machine of this kind (Debian with ngspice, Icarus Verilog,
-the IHP SG13G2 kit under `$PDK_ROOT` and the `signoff` tool installed):
+yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT` and the `signoff` tool installed):
 
 ```
-make main          # the whole modulator at tt: the three dc means and the power
+make main          # the whole modulator at tt: the three dc means, the power and the model's agreement
 bash .ci/run       # installs what the checks use, then runs the test command, make check
 ```
 
-`make check` runs the Python tests, draws int1 (`make layout`), then runs `signoff run` whole on each configuration in `signoff/`,
-prints `signoff/pending` and its own wall time. `make bench BENCH=settle CORNER=ss_cold` runs one
-bench at one corner, and `make mismatch` runs dcmean's six mismatch samples at tt. `make power-schematic` runs dcmean at tt
-with every block on its schematic, int1 too. `make main` and `make power-schematic`
-exit non-zero while the model is not built, because their dcmean runs print no agreement with it
-(the model_agreement row); the three means and the power are printed above that verdict.
+`make check` runs the Python tests, draws int1 (`make layout`), then runs `signoff run` whole on each
+configuration in `signoff/`, prints `signoff/pending` and its own wall time. Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make bench BENCH=settle CORNER=ss_cold` | one bench at one corner |
+| `make mismatch` | dcmean's six mismatch samples at tt |
+| `make power-schematic` | dcmean at tt with every block on its schematic, int1 too |
+| `make model-corners` | the model bench at each corner, then the long model runs on its parameters (`doc/model_long_runs.txt`, `doc/model_spectrum.png`, `doc/model_sndr_levels.png`) |
+| `make dc-transfer` | dcmean at tt at nine inputs from -0.8 to +0.8 FS (`doc/dc_transfer.csv`, `doc/dc_transfer.png`) |
+| `make trim-sweep` | every trim code at each corner's process (`doc/trim_sweep.csv`, `doc/trim_sweep.png`) |
+| `make flow` | dsm_ctrl through the stock OpenROAD flow |
+| `make crossings` | the block benches at the crossings of the corners, outside CI (`doc/crossings.rst`) |
+
+The trim procedure is a tool for the tester: `python3 -m watdsm.trim --log trim.log readings.txt`
+reads IMON readings from a tester's output and prints the code (`doc/trim.rst`).
 
 `signoff` is a tool this project needs and does not contain. It judges the project against the
-specification's locked limits (`signoff/watdsm.limits.toml`, a copy of the lock). Its last line is
-the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means that everything that failed
-is on the pending list, which is not a sign-off.
+specification's locked limits (`signoff/watdsm.limits.toml` and `signoff/int1.limits.toml`, copies
+of the lock). Its last line is the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN`
+means that everything that failed is on the pending list, which is not a sign-off.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE subcircuits; `watdsm.sp` is the top level |
-| `rtl/dsm_ctrl.sv` | the control logic, run inside ngspice through d_cosim with Icarus (`circuits/ctrl.sp`) |
+| `rtl/` | `dsm_ctrl.sv`, the control logic, run inside ngspice through d_cosim with Icarus (`circuits/ctrl.sp`), and its self-checking testbench |
+| `flow/` | the stock OpenROAD flow's settings and constraints for dsm_ctrl |
 | `benches/` | ngspice decks and the Python command benches that run them |
-| `watdsm/` | Python product code: the trim procedure and the bitstream measurements |
+| `watdsm/` | Python product code: the loop model (`model.py`, `longrun.py`), the trim procedure and the bitstream measurements |
 | `layout/` | `int1.py`, the klayout.db script that draws int1 (`make layout`), and `plot.py`, which draws `doc/int1_layout.png` from its GDS (`make picture`) |
 | `signoff/` | the sign-off configurations (`watdsm.toml`, `int1.toml`), the locked limits and the pending list |
 | `crossings/` | the crossings' configuration and runner (`make crossings`, outside CI) |
 | `tests/` | pytest tests of the Python code; `tests/faults/` holds the planted faults' patches |
-| `doc/` | the design review, the crossings, what CI simulates, and the notes on each design failure |
+| `doc/` | the datasheet, the model and trim references, the design review, the crossings, what CI simulates, and the notes on each design failure |
 
 ## Ports
 
