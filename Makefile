@@ -70,11 +70,11 @@ spectrum: setup
 sndr-levels: setup
 	$(PY) -m watdsm.longrun levels $(PARAMS)
 
-# the dc transfer on transistors at tt, nine inputs four at a time, gathered into doc/dc_transfer.csv and .png
+# the dc transfer on transistors at tt, nine inputs five at a time, gathered into doc/dc_transfer.csv and .png
 DC_INPUTS ?= -0.8,-0.6,-0.4,-0.2,0.0,0.2,0.4,0.6,0.8
 
 dc-transfer: setup rtl layout
-	-signoff sim signoff/watdsm.toml dcmean -j 4 --corner tt --samples 0 --at dc_fs=$(DC_INPUTS) --out build/signoff/dc_transfer
+	-signoff sim signoff/watdsm.toml dcmean -j 5 --corner tt --samples 0 --at dc_fs=$(DC_INPUTS) --out build/signoff/dc_transfer
 	$(PY) doc/dc_transfer.py
 
 # the model bench at each corner, then both long runs on the ideal loop and the three corners' parameters
