@@ -12,10 +12,10 @@ dc_fs=0.5 --samples 0` wrote on commit 4fc803c, five side by side:
 | deck | CPU | bits against the deck as it is |
 |---|---|---|
 | as it is (TMAX 4 ns, phi1 breakpoints every 0.5 ns from 2.5 to 8 ns) | 517 s | |
-| reltol 2e-3 | 425 s | 12 of 128 differ; a run of six ones where the deck has none |
+| reltol 2e-3 | 425 s | 12 of 128 differ; a run of six ones, where the deck's longest is four |
 | phi1 breakpoints every 1 ns | 497 s | the same 128 bits |
 | TMAX 6 ns | 489 s | the same 128 bits |
-| reltol 2e-3 and breakpoints every 1 ns | 407 s | a run of 16 ones at +0.5 FS, where the loop allows about 3: a wrong trajectory |
+| reltol 2e-3 and breakpoints every 1 ns | 407 s | 32 of 128 differ, with a run of 16 ones: a wrong trajectory |
 
 reltol 2e-3 is the only large saving, and it bends the trajectory, so it was dropped. The two step
 settings that kept the bits were then tried together (breakpoints every 1 ns and TMAX 6 ns) on all
