@@ -8,10 +8,11 @@ sample share one run. The rows are the locked ones in ``signoff/watdsm.limits.to
 ``signoff/int1.limits.toml`` and the project's own in ``signoff/watdsm.toml``; the corners are tt,
 ss_cold and ff_hot. A planted fault reruns its row at every corner on a patched copy.
 
-int1 is simulated from its extraction in every row that lists it. Two benches use its schematic
-parts as well: the phase-margin deck of ``stab1`` breaks each inverter's loop, which the flat
-extraction leaves no place to do, and ``trim`` reads each inverter's stack current by device name.
-Both are listed in ``signoff/pending``.
+int1 is simulated from its extraction in every row that lists it. Two decks use its schematic
+parts as well: the phase-margin deck ``int1_ac`` of ``stab1`` (which the model bench also runs for
+int1's phi2 crossover) breaks each inverter's loop, which the flat extraction leaves no place to do,
+and ``trim`` reads each inverter's stack current by device name. Both are listed in
+``signoff/pending``. The rtl and flow benches have no corner and run once.
 
 CPU time is user plus system time of the whole command, one thread (every deck sets
 ``num_threads=1``). Each run is one process, so CI spreads the runs over its cores. A bench's
@@ -66,37 +67,47 @@ with the load on the machine.
      - 0.15
      - ``make crossings`` on commit 51e50f2 (6 to 8 s a run at the crossings)
      - 0.5
+   * - model
+     - model_sqnr_ideal, model_sndr and the two stretch rows share: 3 corners; the fault summer_a1_cap: 3
+     - 0.4
+     - ``signoff sim signoff/watdsm.toml model --corner ff_hot --samples 0`` on commit 4fc803c (24.1 s,
+       beside seven other runs)
+     - 2.4
+   * - rtl
+     - logic_bench: 1; the fault dsm_ctrl_one_flop_sync: 1
+     - 0.03
+     - ``signoff sim signoff/watdsm.toml rtl`` on commit a56b36e (2.0 s)
+     - 0.1
+   * - flow
+     - logic_setup, logic_hold and logic_route share: 1
+     - 0.9
+     - ``make flow`` on commit a56b36e (55.5 s)
+     - 0.9
    * - dcmean
      - dc_mean, dc_mean_tt, power and model_agreement share 3 inputs x 3 corners = 9; dc_mean_mismatch
        6 samples at tt, 0 FS = 6; in all 15
-     - 11.6
-     - ``signoff sim signoff/watdsm.toml dcmean --corner ss_cold --at dc_fs=0.0 --samples 0`` on
-       commit 591a1a3, extracted int1 (696 s, beside three other runs); schematic runs took 488 to
-       645 s (``doc/notes/sim-dcmean-klu.md``)
-     - 174
-   * - clkgen, comparator, ctrl
-     - no row: 0 (``make bench`` only)
+     - 9.4
+     - ``signoff sim signoff/watdsm.toml dcmean -j 3 --corner tt,ss_cold,ff_hot --at dc_fs=0.3
+       --samples 0`` on commit df3f5df, extracted int1, beside three other runs: 523, 564 and 527 s
+       (``cpu_s``, the whole command with its trim search and the agreement's op and ac runs)
+     - 141
+   * - clkgen, comparator, ctrl, trimsweep
+     - no row: 0 (``make bench`` and ``make trim-sweep`` only)
      -
      -
      - 0
    * - total
-     - 41 bench runs and int1's checks
+     - 53 bench runs, int1's checks and the faults
      -
      -
-     - about 214
+     - about 184
 
 A whole-modulator run that ngspice stops is run again with another truncation-error factor
 (``benches/spice.py``), which adds up to one more run's time; about one run in eight does so
-(``doc/notes/sim-nan-retry.md``). In the clean-clone run of commit 7949086 three of the fifteen did
-(tt at -0.5 FS and mismatch samples 1 and 5), about 35 CPU-minutes more, so that run used about
-250 CPU-minutes.
+(``doc/notes/sim-nan-retry.md``). One such retry adds about 9 CPU-minutes.
 
 The plan's CPU table holds about 200 CPU-minutes for the whole specification, with a
-whole-modulator run at 9 CPU-minutes at most. The run is at 11.6 with the extracted int1, so the
-whole-modulator runs alone take 174 and the table is already over the plan's total, before the
-model, the logic's bench and flow and their faults, which are not built yet. A 2-core machine would
-need about 110 to 125 minutes, at or past CI's 120. Both the run's cost and its stops are listed in
-``signoff/pending`` (dcmean-cpu, dcmean-stops).
-
-The clean-clone run of commit 7949086 (``.ci/run``, empty HOME, 8 cores) took 2029 s of wall time,
-34 minutes, over the 30 aimed at and inside 45; its three whole-modulator retries set its end.
+whole-modulator run at 9 CPU-minutes at most, all included. The run is at 9.4 with the extracted
+int1 and the agreement inside it (``signoff/pending``, dcmean-cpu), so the fifteen runs take about
+141 and the table about 184 before retries, inside the plan's total. CPU time moves by about 10 % with
+the load on the machine. A 2-core machine would need about 95 to 105 minutes.
