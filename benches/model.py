@@ -6,8 +6,8 @@ import sys
 
 import numpy as np
 
-from spice import (FOLDER, TEMP, VDD, SimulationError, TrimError, bench_body, code_params, netlist_cells, simulate,
-                   trimmed_code, values)
+from spice import (FOLDER, STACK, TEMP, VDD, SimulationError, TrimError, bench_body, code_params, simulate,
+                   stack_devices, trimmed_code, values)
 from watdsm.model import BOLTZMANN, KELVIN, ModelError, Params, dynamic_range, peak_sndr
 from watdsm.trim import IQ_TARGET
 
@@ -19,12 +19,6 @@ SWING_SIDE = 0.2
 IQ_TOLERANCE = 0.25
 WHITE_BAND = (2e6, 2e7)
 FLICKER_BAND = (100.0, 2e3)
-# the p-side inverter's stack: each device's gate and channel nets, inside xip where not a port of int1
-STACK = {"xps": ("vbps", ("vrp", "vdd")), "xpi": ("gp", ("np", "vrp")), "xpc": ("vbpc", ("outp", "np")),
-         "xnc": ("vbnc", ("outp", "nn")), "xni": ("gn", ("nn", "vrn")), "xns": ("vbns", ("vrn", "vss"))}
-INSIDE = {"vrp", "gp", "np", "nn", "gn", "vrn"}
-
-
 class MeasureError(RuntimeError):
     pass
 
@@ -71,35 +65,6 @@ def read_columns(name, count):
     return table[:, 0], table[:, 1::2]
 
 
-def model_of(role):
-    return "sg13_lv_pmos" if role.startswith("xp") else "sg13_lv_nmos"
-
-
-def stack_devices():
-    """Each stack role's device instances in the run's int1: xi.xip.ROLE on the schematic, and on the flat
-    extraction every finger whose gate and channel nets are the role's."""
-    body = netlist_cells().get("int1", "")
-    if re.search(r"(?im)^x\S*\s.*\binv\s*$", body):
-        return {role: [f"n.xi.xip.{role}.n{model_of(role)}"] for role in STACK}
-
-    def net(name):
-        return f"xip_{name}" if name in INSIDE else name
-
-    found = {role: [] for role in STACK}
-    for line in body.lower().split("\n"):
-        words = line.split()
-        if len(words) < 6 or not words[0].startswith("x"):
-            continue
-        drain, gate, source, model = words[1], words[2], words[3], words[5]
-        for role, (gate_net, channel) in STACK.items():
-            if model == model_of(role) and gate == net(gate_net) and {drain, source} == {net(n) for n in channel}:
-                found[role].append(f"n.xi.{words[0]}.n{model}")
-    missing = [role for role, devices in found.items() if not devices]
-    if missing:
-        raise MeasureError(f"no device of the stack role {', '.join(missing)} in the run's int1")
-    return found
-
-
 def noise_body(devices):
     def total(role, quantity):
         return " + ".join(f"@{device}[{quantity}]" for device in devices[role])
@@ -121,7 +86,7 @@ def inverter_noise(code, caps):
     Each stack device's noise at the output is turned back into a drain current by the output impedance
     and referred to the input by the stack's transconductance, each gate's through its coupling capacitor.
     """
-    body, count = noise_body(stack_devices())
+    body, count = noise_body(stack_devices("xip"))
     found = values(simulate("int1_noise", body, params=code_params(code)))
     iq = figure(found, "iq_ua", "int1_noise") * 1e-6
     if abs(iq - IQ_TARGET) > IQ_TOLERANCE * IQ_TARGET:

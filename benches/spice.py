@@ -76,6 +76,43 @@ def inner_nets(body, cells):
     return body.replace("<.>", "_")
 
 
+# an int1 inverter's stack: each device's gate and channel nets, inside the inverter where not a port of int1
+STACK = {"xps": ("vbps", ("vrp", "vdd")), "xpi": ("gp", ("np", "vrp")), "xpc": ("vbpc", ("out", "np")),
+         "xnc": ("vbnc", ("out", "nn")), "xni": ("gn", ("nn", "vrn")), "xns": ("vbns", ("vrn", "vss"))}
+INSIDE = {"vrp", "gp", "np", "nn", "gn", "vrn"}
+OUTPUTS = {"xip": "outp", "xin": "outn"}
+
+
+def model_of(role):
+    return "sg13_lv_pmos" if role.startswith("xp") else "sg13_lv_nmos"
+
+
+def stack_devices(side):
+    """Each stack role's device instances in the run's int1, instantiated as xi, for the inverter side
+    (xip or xin): xi.SIDE.ROLE on the schematic, and on the flat extraction every finger whose gate and
+    channel nets are the role's."""
+    body = netlist_cells().get("int1", "")
+    if re.search(r"(?im)^x\S*\s.*\binv\s*$", body):
+        return {role: [f"n.xi.{side}.{role}.n{model_of(role)}"] for role in STACK}
+
+    def net(name):
+        return OUTPUTS[side] if name == "out" else f"{side}_{name}" if name in INSIDE else name
+
+    found = {role: [] for role in STACK}
+    for line in body.lower().split("\n"):
+        words = line.split()
+        if len(words) < 6 or not words[0].startswith("x"):
+            continue
+        drain, gate, source, model = words[1], words[2], words[3], words[5]
+        for role, (gate_net, channel) in STACK.items():
+            if model == model_of(role) and gate == net(gate_net) and {drain, source} == {net(n) for n in channel}:
+                found[role].append(f"n.xi.{words[0]}.n{model}")
+    missing = [role for role, devices in found.items() if not devices]
+    if missing:
+        raise SimulationError(f"no device of the stack role {', '.join(missing)} of {side} in the run's int1")
+    return found
+
+
 def deck(name, body, temp=None, vdd=None, params=None):
     """A runnable deck: header, optional temperature and supply overrides, cells, parameters and body."""
     lines = [f"{name}", f".include {HEADER}"]

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from spice import netlist_cells, schematics_for  # noqa: E402
+from spice import netlist_cells, schematics_for, stack_devices  # noqa: E402
 from watdsm.trim import IQ_TARGET, Tester, TrimError, trim  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -42,9 +42,7 @@ rref vdd refp 1k
 rhi vddi hi 1k
 rlo 0 lo 1k
 xi inp inn refp outp outn lo hi lo hi hi lo hi lo lo hi lo hi hi lo
-+ vgnr vgpr vbns vbps vbnc vbpc vcm vddi 0 vgp vgn vcf int1_net
-xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc lo hi hi lo hi lo vddi 0 inv
-xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc lo hi hi lo hi lo vddi 0 inv
++ vgnr vgpr vbns vbps vbnc vbpc vcm vddi 0 int1
 """
 
 
@@ -94,15 +92,16 @@ class SpiceTester(Tester):
         return values.get("imon")
 
 
-# each inverter's own stack current: int1's supply also feeds its common-mode transconductor. int1 is
-# built here from its schematic parts, int1_net and two inverters, because the flat extraction renumbers
-# the devices; a capacitance-only extraction adds no dc path, so the currents are the drawn int1's
+# each inverter's own stack current, read at its starving devices: int1's supply also feeds its common-mode
+# transconductor. a capacitance-only extraction adds no dc path, so on the extraction the current is the
+# drawn int1's
 STACKS = {"iq_p": "xip", "iq_n": "xin"}
 
 
 def quiescent(name, temp, vdd, code, sweep=False):
     control = ["op"]
-    control += [f"let {key} = @n.{path}.xps.nsg13_lv_pmos[ids]" for key, path in STACKS.items()]
+    for key, side in STACKS.items():
+        control.append(f"let {key} = abs(" + " + ".join(f"@{device}[ids]" for device in stack_devices(side)["xps"]) + ")")
     control += ["let int1 = -i(vdi)", "let ok = v(ok)", "let imon_mid = -i(vim)", "print iq_p iq_n int1 ok imon_mid"]
     if sweep:
         for label, volts in (("low", "0.1"), ("high", "-0.1")):
