@@ -8,11 +8,11 @@ sample share one run. The rows are the locked ones in ``signoff/watdsm.limits.to
 ``signoff/int1.limits.toml`` and the project's own in ``signoff/watdsm.toml``; the corners are tt,
 ss_cold and ff_hot. A planted fault reruns its row at every corner on a patched copy.
 
-int1 is simulated from its extraction in every row that lists it. Two decks use its schematic
-parts as well: the phase-margin deck ``int1_ac`` of ``stab1`` (which the model bench also runs for
-int1's phi2 crossover) breaks each inverter's loop, which the flat extraction leaves no place to do,
-and ``trim`` reads each inverter's stack current by device name. Both are listed in
-``signoff/pending``. The rtl and flow benches have no corner and run once.
+int1 is simulated from its extraction in every bench that instantiates it. One deck uses its
+schematic parts as well: the phase-margin deck ``int1_ac`` of ``stab1``, which the model bench also
+runs for int1's phi2 crossover, breaks each inverter's loop, which the flat extraction leaves no place
+to do (``signoff/pending``, int1-pm-view). The trim and model benches find the inverters' stack devices
+in the extraction by their nets. The rtl and flow benches have no corner and run once.
 
 CPU time is user plus system time of the whole command, one thread (every deck sets
 ``num_threads=1``). Each run is one process, so CI spreads the runs over its cores. A bench's
