@@ -328,9 +328,9 @@ At ff_hot the common-mode feedback removes 0.35 (int1, extracted) and 0.45 (int2
 error each cycle (``.ci/run`` 7949086), under the half that the plan aims for. This is listed in
 ``signoff/pending``, and the locked common-mode rows are met at every corner.
 
-The model's parameters come from the model bench at each corner. int1's DC gain is taken from its
-extraction. Its phi2 loop crossover, from which the settling follows, and its noise are taken on
-int1's schematic parts. The capacitors come from the kit's MIM model at the drawn sizes and the loop
+The model's parameters come from the model bench at each corner. int1's DC gain and its inverters' noise are taken
+from its extraction. Its phi2 loop crossover, from which the settling and the noise bandwidth follow,
+is taken on int1's schematic parts. The capacitors come from the kit's MIM model at the drawn sizes and the loop
 coefficients from the summer's schematic.
 
 Noise estimate
@@ -413,15 +413,13 @@ zero. With a 5 mV offset at the summing node and the other blocks at their budge
 82.8 dB peak SNDR (``make long-runs PARAMS="ideal budget"`` at commit 9b43417, model, in *Behavioural
 model*, section Long runs).
 
-The specification asks for the model's parameters from the extracted core. The gain is taken from
-the extraction, while the phi2 crossover and the noise are taken on int1's schematic parts, and the
-second integrator's gain is taken as the first's.
+The specification asks for the model's parameters from the extracted core. The gain and the
+inverters' noise are taken from the extraction, while the phi2 crossover is taken on int1's schematic
+parts, and the second integrator's gain is taken as the first's.
 
 int1's phase margin (int1_stability) is taken on int1's schematic parts, without wire loads, because
 the flat extraction leaves no place to break the inverters' loops. The other stab1 figures, gain,
-settle and dcmean use the extraction. The trim bench reads each inverter's stack current by device
-name, so it builds int1 from its schematic parts. The extraction holds capacitances only and adds no
-DC path, so the current is that of the drawn int1. Both views are listed in ``signoff/pending``.
+settle, trim and dcmean use the extraction, and this view is listed in ``signoff/pending``.
 
 CI aims at 30 minutes. The clean-clone run of commit 7949086 took 2029 s on 8 cores. A
 whole-modulator run takes 11.6 CPU-minutes at ss_cold with the extracted int1, and about one such run
