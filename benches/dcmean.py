@@ -56,7 +56,7 @@ def model_mean(uin, vrefp, code):
         cs1, ccm1 = caps["c_cs1"], caps["c_ccm1"]
         params = Params(full_scale=vrefp, temp=TEMP, gain1_db=gain_db, gain2_db=gain_db, ktc=False,
                         cs1=cs1, ci1=caps["c_ci1"], ccm1=ccm1, cs2=caps["c_cs2"], ci2=caps["c_ci2"], ccm2=caps["c_ccm2"],
-                        offset1_fs=-trip * (cs1 + ccm1) / cs1 / vrefp)
+                        offset1_fs=trip * (cs1 + ccm1) / cs1 / vrefp)
     except KeyError as missing:
         raise MeasureError(f"the model's op and ac runs printed no {missing}") from None
     print("# model: measured here gain1_db, offset1_fs (int1's trip points), cs1, ci1, ccm1, cs2, ci2, ccm2; "

@@ -86,11 +86,11 @@ with the load on the machine.
    * - dcmean
      - dc_mean, dc_mean_tt, power and model_agreement share 3 inputs x 3 corners = 9; dc_mean_mismatch
        6 samples at tt, 0 FS = 6; in all 15
-     - 9.4
-     - ``signoff sim signoff/watdsm.toml dcmean -j 3 --corner tt,ss_cold,ff_hot --at dc_fs=0.3
-       --samples 0`` on commit df3f5df, extracted int1, beside three other runs: 523, 564 and 527 s
-       (``cpu_s``, the whole command with its trim search and the agreement's op and ac runs)
-     - 141
+     - 8.1
+     - the clean-clone run of commit df86bca: ``cpu_s`` of each run, the whole command with its trim
+       search and the agreement's op and ac runs, 462 to 489 s for the twelve runs that finished on
+       their first try; the three that were run again took 651, 701 and 888 s
+     - 132
    * - clkgen, comparator, ctrl, trimsweep
      - no row: 0 (``make bench`` and ``make trim-sweep`` only)
      -
@@ -100,14 +100,22 @@ with the load on the machine.
      - 53 bench runs, int1's checks and the faults
      -
      -
-     - about 184
+     - about 175
 
 A whole-modulator run that ngspice stops is run again with another truncation-error factor
-(``benches/spice.py``), which adds up to one more run's time; about one run in eight does so
-(``doc/notes/sim-nan-retry.md``). One such retry adds about 9 CPU-minutes.
+(``benches/spice.py``), which adds up to one more run's time. In the clean-clone run of commit
+df86bca three of the fifteen did so (tt at -0.5 FS and mismatch samples 1 and 5, the same three as
+in the run of commit 7949086, since a run's trajectory is fixed by its deck), and the dcmean row above
+includes them (``doc/notes/sim-nan-retry.md``).
 
 The plan's CPU table holds about 200 CPU-minutes for the whole specification, with a
-whole-modulator run at 9 CPU-minutes at most, all included. The run is at 9.4 with the extracted
-int1 and the agreement inside it (``signoff/pending``, dcmean-cpu), so the fifteen runs take about
-141 and the table about 184 before retries, inside the plan's total. CPU time moves by about 10 % with
-the load on the machine. A 2-core machine would need about 95 to 105 minutes.
+whole-modulator run at 9 CPU-minutes at most, all included. In the clean-clone run each
+whole-modulator run took at most 8.1 CPU-minutes on its first try, and the table comes to about 175
+CPU-minutes with the three retries, inside the plan's total. CPU time moves with the load on the
+machine: the same command beside other work took up to 9.4 CPU-minutes at ss_cold
+(``doc/notes/sim-dcmean-step-tries.md``) and 10.7 at tt (``make dc-transfer``, five runs side by
+side). A 2-core machine would need about 90 to 100 minutes.
+
+The clean-clone run of commit df86bca (``.ci/run``, empty HOME, 8 cores) took 1772 s of wall time,
+29.5 minutes, inside the 30 aimed at. signoff's own check times were 1520 s for watdsm's spec rows
+and 217 s for its three faults.

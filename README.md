@@ -26,35 +26,51 @@ mode sits at VDD/2.
 ## Results
 
 The figures below were made by the clean-clone sign-off run (`.ci/run`, empty HOME, 8 cores) of
-commit 7949086. int1 is simulated from its drawn and extracted layout in every row that lists it
-(the phase margin and the trim's current probe use its schematic parts, as `signoff/pending` lists);
-the other blocks are schematics with estimated wire and plate loads.
-That run ended with SIGNOFF PASS for int1 (DRC, LVS, extraction, its gain row and its layout fault)
-and SIGNOFF OPEN for watdsm: 16 of the 23 items of its spec check pass, and the 7 open ones (the model's rows, the
-logic's bench and flow) belong to parts not built yet, listed in `signoff/pending`. Only SIGNOFF PASS
-is a sign-off. Its wall time was 2029 s.
+commit df86bca. int1 is simulated from its drawn and extracted layout in every bench that
+instantiates it (int1's phase margin and the model's phi2 crossover use its schematic parts, as
+`signoff/pending` lists); the other blocks are schematics with estimated wire and plate loads. The
+model rows come from the model bench at each corner, with int1's gain and inverter noise taken from
+the extraction; the model's noise is an estimate from .noise. That run ended with SIGNOFF PASS for
+int1 (DRC, LVS, extraction, its gain row and its layout fault) and SIGNOFF PASS for watdsm (23 of 23
+items of its spec check, its three planted faults caught). Only SIGNOFF PASS is a sign-off. The run's
+wall time was 1772 s.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+| Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|
-| DC mean error at -0.5 / 0 / +0.5 FS | within 0.02 FS | 0.00048 / 0.00000 / 0.00000 FS | 0.00048 / 0.00048 / 0.00048 FS | 0.00048 / 0.00000 / 0.00000 FS | dcmean |
-| Supply power from VDD and VREFP at -0.5 / 0 / +0.5 FS | at most 170 uW (tt) | 105.9 / 106.5 / 106.1 uW | 82.4 / 82.8 / 82.4 uW | 143.7 / 144.2 / 143.7 uW | dcmean |
-| DC mean error at 0 FS with mismatch, six seeds | within 0.02 FS | seeds 1 to 6: 0.00337, 0.00048, 0.00096, 0.00144, 0.00048, 0.00048 FS | | | dcmean |
-| First-integrator inverter DC gain | at least 34 dB | 53.85 dB | 55.41 dB | 53.36 dB | gain |
-| First-integrator settling, 1.7 FS step | at most 90 ns | 58.3 ns | 73.3 ns | 54.3 ns | settle |
-| Inverter loop phase margin, int1 / int2 | at least 45 deg | 103.2 / 125.0 deg | 139.7 / 121.3 deg | 99.0 / 111.7 deg | stab1, stab2 |
+| DC mean error at -0.5 / 0 / +0.5 FS | within 0.02 FS | 0.00048 / 0.00000 / 0.00000 FS | 0.00048 / 0.00048 / 0.00048 FS | 0.00048 / 0.00000 / 0.00000 FS | extracted int1, dcmean |
+| Model against transistors on those means | within 0.01 FS | 0.00048 / 0.00000 / 0.00000 FS | 0.00048 / 0.00048 / 0.00048 FS | 0.00048 / 0.00000 / 0.00000 FS | model and extracted int1, dcmean |
+| Supply power from VDD and VREFP at -0.5 / 0 / +0.5 FS | at most 170 uW (tt) | 105.9 / 106.5 / 106.1 uW | 82.4 / 82.8 / 82.4 uW | 143.7 / 144.2 / 143.7 uW | extracted int1, dcmean |
+| DC mean error at 0 FS with mismatch, six seeds | within 0.02 FS | seeds 1 to 6: 0.00337, 0.00048, 0.00096, 0.00144, 0.00048, 0.00048 FS | | | extracted int1, dcmean |
+| First-integrator inverter DC gain | at least 34 dB | 53.85 dB | 55.41 dB | 53.36 dB | extracted int1, gain |
+| First-integrator settling, 1.7 FS step | at most 90 ns | 58.3 ns | 73.3 ns | 54.3 ns | extracted int1, settle |
+| Inverter loop phase margin, int1 / int2 | at least 45 deg | 103.2 / 125.0 deg | 139.7 / 121.3 deg | 99.0 / 111.7 deg | schematic, stab1, stab2 |
 | Common-mode recovery from 100 mV of charge on Ci, int1 / int2 | at most 24 cycles | 8 / 9 | 8 / 8 | 13 / 10 | stab1, stab2 |
 | Output common-mode error with 10 nA (int1) and 1 nA (int2) drawn from the virtual grounds, int1 / int2 | at most 20 mV (project's own row) | 1.90 / 1.18 mV | 3.43 / 1.59 mV | 3.26 / 1.41 mV | stab1, stab2 |
-| Bias start-up (VCM settling) | at most 5 us | 1.71 (3.29) us | 2.51 (4.39) us | 2.93 (3.96) us | startup |
-| Quiescent current after trim (code) | within 8 % | 0.43 % (8) | 0.73 % (12) | 0.96 % (4) | trim |
-| Settling at ss, 1.32 V, -40 C | at most 90 ns (project's own row) | | 60.8 ns | | settle |
-| int2 common-mode recovery at ss, 1.14 V, 85 C | at most 24 cycles (project's own row) | | 12 | | stab2 |
+| Bias start-up (VCM settling) | at most 5 us | 1.71 (3.29) us | 2.51 (4.39) us | 2.93 (3.96) us | schematic, startup |
+| Quiescent current after trim (code) | within 8 % | 0.43 % (8) | 0.73 % (12) | 0.96 % (4) | extracted int1, trim |
+| Model peak SQNR, ideal integrators | 80 to 95 dB | 87.6 dB | 87.6 dB | 87.6 dB | model; model |
+| Model peak SNDR in 20 kHz (level) | at least 68 dB; 74 dB stretch | 85.19 dB (-1 dBFS) | 85.28 dB (-1.5 dBFS) | 84.47 dB (-1.5 dBFS) | model, noise an estimate from .noise; model |
+| Model dynamic range in 20 kHz | 76 dB stretch | 87.71 dB | 87.81 dB | 87.31 dB | model, noise an estimate from .noise; model |
+| Settling at ss, 1.32 V, -40 C | at most 90 ns (project's own row) | | 60.8 ns | | extracted int1, settle |
+| int2 common-mode recovery at ss, 1.14 V, 85 C | at most 24 cycles (project's own row) | | 12 | | schematic, stab2 |
+
+| Logic figure (dsm_ctrl) | Limit | Value | View, bench |
+|---|---|---|---|
+| Testbench failures, reset test included | 0 | 0 | RTL in Icarus, rtl |
+| Setup slack, slow corner, 5 % derate | at least 0 ns | 87.08 ns | the stock flow's routed layout, flow |
+| Hold slack, fast corner, 5 % derate | at least 0 ns | 0.15 ns | the stock flow's routed layout, flow |
+| Route violations | 0 | 0 | the stock flow's routed layout, flow |
 
 The largest droop of VREFP within a cycle was 0.0024 mV (dcmean, with the pin fed through 10 Ohm and
 100 nF). The trim is set once, at 27 C and 1.2 V, and the rows above are judged with that code at the
 corner. The common-mode loops meet their rows; at ff_hot they remove 0.35 (int1) and 0.45 (int2) of
-the error a cycle, under the 0.5 aimed at. The two planted block faults are caught: int1 with one
-capacitor's top plates cut off fails LVS, and int2 with its CMFB inputs swapped fails
-int2_cm_stability. `doc/verification.rst` has what CI simulates and what it costs.
+the error a cycle, under the 0.5 aimed at. The four planted faults are caught: int1 with one
+capacitor's top plates cut off fails LVS; int2 with its CMFB inputs swapped fails int2_cm_stability
+(999 cycles); the summer with cb3's size on its a1 capacitors fails model_sndr (29.99 dB at tt); and
+dsm_ctrl released from the first flop of its synchroniser fails logic_bench (163441 failures). The
+DC transfer on transistors at nine inputs, the model's long spectra and SNDR against input level, and
+the trim sweep are make targets whose recorded results are in `doc/`; `doc/datasheet.rst` has them
+all, and `doc/verification.rst` has what CI simulates and what it costs.
 
 ### int1: schematic against extracted layout, tt
 
