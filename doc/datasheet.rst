@@ -130,7 +130,7 @@ With VREFP tied to VDD the full scale follows the supply. A reference below VDD 
 ss, 1.14 V, -40 C with VREFP at 1.0 V, and met the DC-mean row at 0 and +0.5 FS (``make crossings
 CROSSINGS=`` on commit 8babae7, schematic, in *Crossings*, section Results). The largest droop of VREFP
 within a clock cycle was 0.0024 mV with the feed above (dcmean in the clean-clone run of commit
-7949086, extracted int1), so the macro has no decoupling capacitor of its own on VREFP.
+df86bca, extracted int1), so the macro has no decoupling capacitor of its own on VREFP.
 
 The trim is set once for each part, at 27 C and 1.2 V, and the code then stays for every supply and
 temperature. Each first-integrator inverter carries (22 + code)/30 of the bias block's reference,
@@ -149,12 +149,11 @@ over the corners that the row is judged at. int1 is the drawn first integrator, 
 reads "extracted int1" the other blocks are schematics with estimated wire and plate loads. The runs
 are these:
 
-- ``.ci/run`` 7949086 is the clean-clone sign-off run of commit 7949086 (``.ci/run``, empty HOME,
-  8 cores), which runs ``signoff run`` on ``signoff/int1.toml`` and ``signoff/watdsm.toml``.
-- ``make model-corners`` d399985 runs ``signoff sim signoff/watdsm.toml model --corner CORNER
-  --samples 0`` at tt, ss_cold and ff_hot, at commit d399985.
-- The logic's rows come from ``signoff sim signoff/watdsm.toml rtl`` and ``make flow`` at commit
-  a56b36e.
+- ``.ci/run`` df86bca is the clean-clone sign-off run of commit df86bca (``.ci/run``, empty HOME,
+  8 cores), which runs ``signoff run`` on ``signoff/int1.toml`` and ``signoff/watdsm.toml``. It ran
+  every row below except the untrimmed spread and the schematic power.
+- The untrimmed spread comes from ``make trim-sweep`` at commit 390dde5, and the schematic power from
+  ``make power-schematic`` at commit 591a1a3.
 
 .. list-table::
    :header-rows: 1
@@ -169,32 +168,32 @@ are these:
      - at least 34 dB
      - 53.36 dB (ff_hot)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - First-integrator settling to 0.1 % of a 1.7 FS step
      - at most 90 ns
      - 73.3 ns (ss_cold)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - DC mean error at -0.5, 0 and +0.5 FS, typical
      - within 0.02 FS
      - 0.00048 FS (tt)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - DC mean error at -0.5, 0 and +0.5 FS, every corner
      - within 0.02 FS
      - 0.00048 FS (tt, ss_cold, ff_hot)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - DC mean error at 0 FS with mismatch, six seeds
      - within 0.02 FS
      - 0.00337 FS (tt, seed 1)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - Quiescent current of a first-integrator inverter after trim (code)
      - within 8 %
      - 0.96 % (ff_hot, code 4)
-     - int1's schematic parts
-     - ``.ci/run`` 7949086
+     - extracted int1
+     - ``.ci/run`` df86bca
    * - Untrimmed spread of that current at code 8
      - printed
      - -12.3 % (ss_cold) to +16.3 % (ff_hot)
@@ -202,14 +201,14 @@ are these:
      - ``make trim-sweep`` at 390dde5
    * - Drift of that current with supply and temperature
      - printed
-     - printed by each trim run (drift_pct), not recorded here
-     - int1's schematic parts
-     - trim bench in each sign-off run
+     - -22.6 % (ss_cold, 1.14 V, -40 C) to +20.8 % (ff_hot, 1.32 V, 85 C) from the trimmed current
+     - extracted int1
+     - ``.ci/run`` df86bca
    * - Supply power from VDD and VREFP at -0.5, 0 and +0.5 FS, typical
      - at most 170 uW
      - 106.5 uW (tt, 0 FS)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - The same, every block on its schematic
      - at most 170 uW
      - 104.0 uW (tt, 0 FS)
@@ -219,113 +218,112 @@ are these:
      - printed
      - 144.2 uW (ff_hot, 0 FS)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - Model peak SQNR with ideal integrators
      - 80 to 95 dB
      - 87.60 dB at -3 dBFS (every corner)
      - model
-     - ``make model-corners`` d399985
+     - ``.ci/run`` df86bca
    * - Model peak SNDR in 20 kHz
      - at least 68 dB
-     - 84.53 dB at -1.5 dBFS (ff_hot)
+     - 84.47 dB at -1.5 dBFS (ff_hot)
      - model, noise an estimate from .noise
-     - ``make model-corners`` d399985
+     - ``.ci/run`` df86bca
    * - Model against transistors on the three DC means
      - within 0.01 FS
-     - printed by each dcmean run (agree_fs), figures in the next clean-clone run
+     - 0.00048 FS (tt at -0.5 FS; ss_cold at every input; ff_hot at -0.5 FS)
      - model and extracted int1
-     - 
+     - ``.ci/run`` df86bca
    * - Model peak SNDR, stretch
      - at least 74 dB
-     - 84.53 dB (ff_hot)
+     - 84.47 dB (ff_hot)
      - model, noise an estimate from .noise
-     - ``make model-corners`` d399985
+     - ``.ci/run`` df86bca
    * - Model dynamic range in 20 kHz, stretch
      - at least 76 dB
-     - 87.34 dB (ff_hot)
+     - 87.31 dB (ff_hot)
      - model, noise an estimate from .noise
-     - ``make model-corners`` d399985
+     - ``.ci/run`` df86bca
    * - Inverter loop phase margin, first integrator
      - at least 45 deg
      - 99.0 deg (ff_hot)
      - int1's schematic parts
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - Inverter loop phase margin, second integrator
      - at least 45 deg
      - 111.7 deg (ff_hot)
      - schematic
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - First-integrator common-mode recovery from 100 mV of charge on Ci1
      - at most 24 cycles
      - 13 cycles (ff_hot)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - Second-integrator common-mode recovery from 100 mV of charge on Ci2
      - at most 24 cycles
      - 10 cycles (ff_hot)
      - schematic
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - Bias start-up from zero
      - at most 5 us
      - 2.93 us (ff_hot)
      - schematic
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - VCM settling from start-up
      - printed
      - 4.39 us (ss_cold)
      - schematic
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - Logic testbench failures
      - 0
      - 0
      - RTL in Icarus
-     - ``signoff sim ... rtl`` at a56b36e
+     - ``.ci/run`` df86bca
    * - Logic setup slack, slow corner, 5 % derate
      - at least 0 ns
      - 87.08 ns (slow)
      - the flow's routed layout
-     - ``make flow`` at a56b36e
+     - ``.ci/run`` df86bca
    * - Logic hold slack, fast corner, 5 % derate
      - at least 0 ns
      - 0.15 ns (fast)
      - the flow's routed layout
-     - ``make flow`` at a56b36e
+     - ``.ci/run`` df86bca
    * - Logic route violations
      - 0
      - 0
      - the flow's routed layout
-     - ``make flow`` at a56b36e
+     - ``.ci/run`` df86bca
    * - Output common-mode error, 10 nA drawn from each first-integrator virtual ground (project's row)
      - at most 20 mV
      - 3.43 mV (ss_cold)
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - Output common-mode error, 1 nA drawn from each second-integrator virtual ground (project's
        row)
      - at most 20 mV
      - 1.59 mV (ss_cold)
      - schematic
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - First-integrator settling at ss, 1.32 V, -40 C (project's row)
      - at most 90 ns
      - 60.8 ns
      - extracted int1
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
    * - Second-integrator common-mode recovery at ss, 1.14 V, 85 C (project's row)
      - at most 24 cycles
      - 12 cycles
      - schematic
-     - ``.ci/run`` 7949086
+     - ``.ci/run`` df86bca
 
 The DC mean is the triangular-weighted mean of 128 DOUT bits, taken from 32 cycles after the
 integrators are released, with no offset trim. Gain, settling and every whole-modulator row use the
 trim code chosen at 27 C and 1.2 V. The power is the average over the 128 measured cycles. The clean-clone run
-ended with SIGNOFF PASS for ``signoff/int1.toml`` and SIGNOFF OPEN for ``signoff/watdsm.toml``,
-whose model and logic rows were not built at that commit. The model and logic rows above come from
-the later runs named in the table, not from a clean-clone run.
+ended with SIGNOFF PASS for ``signoff/int1.toml`` and for ``signoff/watdsm.toml`` (23 of 23 spec
+items, three planted faults caught), in 1772 s of wall time.
 
 At ff_hot the common-mode feedback removes 0.35 (int1, extracted) and 0.45 (int2) of the output
-error each cycle (``.ci/run`` 7949086), under the half that the plan aims for. This is listed in
+error each cycle (``.ci/run`` df86bca), under the half that the plan aims for. This is listed in
 ``signoff/pending``, and the locked common-mode rows are met at every corner.
 
 The model's parameters come from the model bench at each corner. int1's DC gain and its inverters' noise are taken
@@ -361,28 +359,29 @@ noise is an estimate built from the following parts:
      - ss_cold
      - ff_hot
    * - First-integrator inverter, white input noise (nV/rtHz)
-     - 7.67
-     - 6.65
-     - 8.48
+     - 7.59
+     - 6.50
+     - 8.51
    * - The same at 1 kHz, white and 1/f (nV/rtHz)
-     - 115.0
-     - 105.0
-     - 123.3
+     - 113.7
+     - 102.6
+     - 123.8
    * - Sampled noise at the first integrator's input, rms each cycle (uFS)
-     - 229.7
-     - 233.8
-     - 240.9
+     - 229.4
+     - 232.1
+     - 241.0
    * - Comparator noise referred to the loop's sum, rms (mFS)
      - 4.23
      - 3.75
      - 4.41
    * - In-band noise at the peak-SNDR level (dBFS^2)
-     - -90.4
-     - -88.9
+     - -89.2
+     - -89.8
      - -89.0
 
-All figures are model figures with the noise an estimate from .noise, printed by ``make
-model-corners`` at commit d399985 (the last row from its record ``doc/model_long_runs.txt``).
+All figures are model figures with the noise an estimate from .noise, printed by the model bench in
+``.ci/run`` df86bca and again by ``make model-corners`` at commit 199287a (the last row from its
+record ``doc/model_long_runs.txt``). The first three rows come from the extracted int1.
 
 The estimate leaves out the switches' noise in the integrating phase beyond their kT/C, the refresh
 noise of the floating batteries, the noise of the common-mode feedback, the noise of the bias and of
@@ -421,10 +420,10 @@ int1's phase margin (int1_stability) is taken on int1's schematic parts, without
 the flat extraction leaves no place to break the inverters' loops. The other stab1 figures, gain,
 settle, trim and dcmean use the extraction, and this view is listed in ``signoff/pending``.
 
-CI aims at 30 minutes. The clean-clone run of commit 7949086 took 2029 s on 8 cores. A
-whole-modulator run takes 11.6 CPU-minutes at ss_cold with the extracted int1, and about one such run
-in eight stops on 'timestep too small' and is run again by the bench (*Verification*). Both are
-listed in ``signoff/pending``.
+CI aims at 30 minutes. The clean-clone run of commit df86bca took 1772 s on 8 cores, with each
+whole-modulator run at 7.7 to 8.1 CPU-minutes on its first try. About one such run in eight stops on
+'timestep too small' and is run again by the bench (three of fifteen in that run), which is listed in
+``signoff/pending`` (*Verification*).
 
 Plots
 -----
@@ -434,13 +433,13 @@ Plots
 
 Model output spectrum of a 1 kHz sine at each set's peak level, for the ideal loop and the three
 corners' parameters, with the noise an estimate from .noise (``make model-corners`` at commit
-d399985).
+199287a).
 
 .. image:: model_sndr_levels.png
    :alt: model SNDR against input level from -80 to 0 dBFS, ideal loop and the three corners
 
-Model SNDR against input level for the same sets (``make model-corners`` at commit d399985). At
--0.5 dBFS the corners give 67.3 to 71.8 dB and at 0 dBFS 48.7 to 48.8 dB, because the loop overloads.
+Model SNDR against input level for the same sets (``make model-corners`` at commit 199287a). At
+-0.5 dBFS the corners give 67.4 to 71.8 dB and at 0 dBFS 48.7 to 48.8 dB, because the loop overloads.
 
 .. image:: dc_transfer.png
    :alt: dc transfer of the whole modulator at tt, transistors and model, with the error against input
