@@ -26,3 +26,8 @@ and `caps.log`), without running ngspice again:
 The new sign is nearer in five of six samples. The rest of the difference is mismatch that the model
 does not take (the sampling capacitors' ratio, the switches' injection, the comparator), up to
 0.0024 FS.
+
+Checked on the corrected bench: `signoff sim signoff/watdsm.toml dcmean -j 2 --corner tt --at
+dc_fs=0.0 --samples 2` on commit 8ec3f61 gave sample 1 -0.00337 FS on transistors and -0.00337 FS in
+the model (agree_fs 0.00000), sample 2 -0.00048 FS and -0.00240 FS (0.00192), and the nominal run
+0.00000 and 0.00000, as the recomputed table above has them.
