@@ -6,8 +6,8 @@ import resource
 import shutil
 import sys
 
-from spice import (ROOT, SimulationError, TrimError, FOLDER, TEMP, VDD, bench_body, code_params, deck, finish, simulate,
-                   start, trimmed_code, values)
+from spice import (ROOT, SimulationError, TrimError, FOLDER, TEMP, VDD, bench_body, capacitors, code_params, deck,
+                   finish, int1_gain, start, trimmed_code)
 from watdsm.bitstream import (MeasureError, crossings, dout_bits, largest_droop, mean_power, read_table,
                               triangular_mean)
 from watdsm.model import ModelError, Params, dc_mean
@@ -49,16 +49,12 @@ def measure(vrefp):
 def model_mean(uin, vrefp, code):
     """The model's mean at this input from this corner's op and ac runs: int1's gain and trip points and the
     capacitors; the rest of the loop ideal and noiseless, as the transient is."""
-    gain = values(simulate("int1_gain", bench_body("int1_gain"), params=code_params(code)))
-    caps = values(simulate("caps", bench_body("caps"), params=code_params(code)))
-    try:
-        gain_db, trip = gain["inv_gain_db"], gain["trip_diff_mv"] * 1e-3
-        cs1, ccm1 = caps["c_cs1"], caps["c_ccm1"]
-        params = Params(full_scale=vrefp, temp=TEMP, gain1_db=gain_db, gain2_db=gain_db, ktc=False,
-                        cs1=cs1, ci1=caps["c_ci1"], ccm1=ccm1, cs2=caps["c_cs2"], ci2=caps["c_ci2"], ccm2=caps["c_ccm2"],
-                        offset1_fs=trip * (cs1 + ccm1) / cs1 / vrefp)
-    except KeyError as missing:
-        raise MeasureError(f"the model's op and ac runs printed no {missing}") from None
+    gain_db, trip_mv = int1_gain(code)
+    caps = capacitors(code)
+    trip = trip_mv * 1e-3
+    params = Params(full_scale=vrefp, temp=TEMP, gain1_db=gain_db, gain2_db=gain_db, ktc=False,
+                    cs1=caps["cs1"], ci1=caps["ci1"], ccm1=caps["ccm1"], cs2=caps["cs2"], ci2=caps["ci2"],
+                    ccm2=caps["ccm2"], offset1_fs=trip * (caps["cs1"] + caps["ccm1"]) / caps["cs1"] / vrefp)
     print("# model: measured here gain1_db, offset1_fs (int1's trip points), cs1, ci1, ccm1, cs2, ci2, ccm2; "
           "nominal gain2_db (int1's), settling complete, no noise, comparator offset 0, swings unbounded")
     return dc_mean(params, uin, skip=MODEL_SKIP, count=128)

@@ -6,8 +6,9 @@ import sys
 
 import numpy as np
 
-from spice import (FOLDER, STACK, TEMP, VDD, SimulationError, TrimError, bench_body, code_params, simulate,
-                   stack_devices, trimmed_code, values)
+from spice import (FOLDER, STACK, TEMP, VDD, SimulationError, TrimError, bench_body, capacitors, code_params, figure,
+                   int1_gain, simulate, stack_devices, trimmed_code, values)
+from watdsm.bitstream import MeasureError, read_table
 from watdsm.model import BOLTZMANN, KELVIN, ModelError, Params, dynamic_range, peak_sndr
 from watdsm.trim import IQ_TARGET
 
@@ -19,31 +20,12 @@ SWING_SIDE = 0.2
 IQ_TOLERANCE = 0.25
 WHITE_BAND = (2e6, 2e7)
 FLICKER_BAND = (100.0, 2e3)
-class MeasureError(RuntimeError):
-    pass
-
-
-def figure(found, name, deck):
-    if name not in found or not math.isfinite(found[name]):
-        raise MeasureError(f"{deck} printed no {name}")
-    return found[name]
-
-
-def capacitors(code):
-    found = values(simulate("caps", bench_body("caps"), params=code_params(code)))
-    return {name: figure(found, f"c_{name}", "caps")
-            for name in ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3", "ccn", "ccp")}
 
 
 def summer(code):
     """Each state's weight at the comparator against the input's, from the summer's own capacitors."""
     found = values(simulate("summer_ac", bench_body("summer_ac"), params=code_params(code)))
     return figure(found, "ratio_x1", "summer_ac"), figure(found, "ratio_x2", "summer_ac")
-
-
-def gain(code):
-    found = values(simulate("int1_gain", bench_body("int1_gain"), params=code_params(code)))
-    return figure(found, "inv_gain_db", "int1_gain"), figure(found, "trip_diff_mv", "int1_gain")
 
 
 def crossover(code):
@@ -56,13 +38,12 @@ def crossover(code):
 
 
 def read_columns(name, count):
-    try:
-        table = np.loadtxt(FOLDER / name, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"cannot read {name}: {error}") from None
-    if table.shape[1] != 2 * count or table.shape[0] < 10 or not np.isfinite(table).all():
-        raise MeasureError(f"{name}: expected {2 * count} columns of finite numbers, got {table.shape}")
-    return table[:, 0], table[:, 1::2]
+    """A wrdata file's sweep and its count columns, with at least ten finite rows."""
+    frequency, columns = read_table(FOLDER / name, range(count))
+    table = np.column_stack([columns[index] for index in range(count)])
+    if frequency.size < 10 or not (np.isfinite(frequency).all() and np.isfinite(table).all()):
+        raise MeasureError(f"{name}: expected at least 10 rows of finite numbers, got {frequency.size}")
+    return frequency, table
 
 
 def noise_body(devices):
@@ -128,7 +109,7 @@ def main():
         code = trimmed_code("model")
         caps = capacitors(code)
         ratio_x1, ratio_x2 = summer(code)
-        gain_db, trip_mv = gain(code)
+        gain_db, trip_mv = int1_gain(code)
         fc, margin = crossover(code)
         white, flicker, iq = inverter_noise(code, caps)
     except (SimulationError, TrimError, MeasureError) as failure:

@@ -1,6 +1,7 @@
 """Decks for the command benches: the corner's kit header, the cells, a bench body; ngspice in one thread."""
 
 import functools
+import math
 import os
 import re
 import subprocess
@@ -60,13 +61,17 @@ def schematics_for(body, defined):
             if (ROOT / "circuits" / f"{cell}.sp").exists()]
 
 
+def int1_is_schematic(int1):
+    """True when int1's body instantiates its schematic parts, False for the flat extraction."""
+    return bool(re.search(r"(?im)^x\S*\s.*\b(inv|int1_net)\s*$", int1))
+
+
 def inner_nets(body, cells):
     """Nets inside int1 written X.a<.>b: X.a.b on the schematic, X.a_b on the flat extraction, which keeps
     the schematic's net names with '_' for the hierarchy. A net that the extraction lacks is an error,
     since ngspice would make it a new, unconnected node."""
     int1 = cells.get("int1", "")
-    flat = not re.search(r"(?im)^x\S*\s.*\b(inv|int1_net)\s*$", int1)
-    if not flat:
+    if int1_is_schematic(int1):
         return body.replace("<.>", ".")
     nets = set(re.findall(r"[^\s()=]+", int1.lower()))
     for whole, inner in re.findall(r"(\S*\.(\w+<\.>\w+))", body):
@@ -87,12 +92,13 @@ def model_of(role):
     return "sg13_lv_pmos" if role.startswith("xp") else "sg13_lv_nmos"
 
 
+@functools.cache
 def stack_devices(side):
     """Each stack role's device instances in the run's int1, instantiated as xi, for the inverter side
     (xip or xin): xi.SIDE.ROLE on the schematic, and on the flat extraction every finger whose gate and
     channel nets are the role's."""
     body = netlist_cells().get("int1", "")
-    if re.search(r"(?im)^x\S*\s.*\binv\s*$", body):
+    if int1_is_schematic(body):
         return {role: [f"n.xi.{side}.{role}.n{model_of(role)}"] for role in STACK}
 
     def net(name):
@@ -225,6 +231,26 @@ def values(text):
         except ValueError:
             pass
     return found
+
+
+def figure(found, name, deck):
+    """One printed figure of a deck, which must be there and finite."""
+    if name not in found or not math.isfinite(found[name]):
+        raise SimulationError(f"{deck} printed no {name}")
+    return found[name]
+
+
+def capacitors(code):
+    """The integrators', the inverters' gate coupling and the summer's capacitors at the corner."""
+    found = values(simulate("caps", bench_body("caps"), params=code_params(code)))
+    return {name: figure(found, f"c_{name}", "caps")
+            for name in ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3", "ccn", "ccp")}
+
+
+def int1_gain(code):
+    """int1's inverter gain, the worse of the two, and its trip-point difference p less n in mV."""
+    found = values(simulate("int1_gain", bench_body("int1_gain"), params=code_params(code)))
+    return figure(found, "inv_gain_db", "int1_gain"), figure(found, "trip_diff_mv", "int1_gain")
 
 
 def bench_body(name):

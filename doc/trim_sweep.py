@@ -2,7 +2,6 @@
 
 import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from watdsm.record import revision  # noqa: E402
 from watdsm.trim import IQ_TARGET  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -44,15 +44,6 @@ def read_corner(corner):
     if missing or [int(row["code"]) for row in rows] != list(range(16)):
         raise GatherError(f"{corner}: the sweep lacks {', '.join(missing) or 'some codes'}")
     return rows, {name: float(figures[name]) for name in FIGURES}
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                              *(f":!{path}" for path in OUTPUTS)], cwd=ROOT, capture_output=True, text=True,
-                             check=True).stdout.strip()
-    return f"{head} with uncommitted changes" if changed else head
 
 
 def farther(row):
@@ -100,7 +91,7 @@ def main():
     except GatherError as error:
         print(f"trim sweep: {error}", file=sys.stderr)
         return 1
-    source = commit()
+    source = revision(ROOT, OUTPUTS)
     write_table(sweeps, source)
     draw(sweeps, source)
     print("corner   untrimmed  code 0   code 15  step    step range       code  residual")
