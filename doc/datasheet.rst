@@ -421,7 +421,9 @@ the flat extraction leaves no place to break the inverters' loops. The other sta
 settle, trim and dcmean use the extraction, and this view is listed in ``signoff/pending``.
 
 CI aims at 30 minutes. The clean-clone run of commit df86bca took 1772 s on 8 cores, with each
-whole-modulator run at 7.7 to 8.1 CPU-minutes on its first try. About one such run in eight stops on
+whole-modulator run at 7.7 to 8.1 CPU-minutes on its first try, and the run of commit c5c1c76 took
+2199 s, with 9.9 to 11.5 CPU-minutes a first try, over the plan's 9 (``signoff/pending``,
+dcmean-cpu). About one such run in eight stops on
 'timestep too small' and is run again by the bench (three of fifteen in that run), which is listed in
 ``signoff/pending`` (*Verification*).
 

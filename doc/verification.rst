@@ -86,11 +86,12 @@ with the load on the machine.
    * - dcmean
      - dc_mean, dc_mean_tt, power and model_agreement share 3 inputs x 3 corners = 9; dc_mean_mismatch
        6 samples at tt, 0 FS = 6; in all 15
-     - 8.1
-     - the clean-clone run of commit df86bca: ``cpu_s`` of each run, the whole command with its trim
-       search and the agreement's op and ac runs, 462 to 489 s for the twelve runs that finished on
-       their first try; the three that were run again took 651, 701 and 888 s
-     - 132
+     - 11.5
+     - the clean-clone run of commit c5c1c76: ``cpu_s`` of each run, the whole command with its trim
+       search and the agreement's op and ac runs, 593 to 692 s for the twelve runs that finished on
+       their first try, 177 CPU-minutes in all with the three retries (the run of commit df86bca:
+       462 to 489 s, 132 in all)
+     - 177
    * - clkgen, comparator, ctrl, trimsweep
      - no row: 0 (``make bench`` and ``make trim-sweep`` only)
      -
@@ -100,7 +101,7 @@ with the load on the machine.
      - 53 bench runs, int1's checks and the faults
      -
      -
-     - about 175
+     - about 220
 
 A whole-modulator run that ngspice stops is run again with another truncation-error factor
 (``benches/spice.py``), which adds up to one more run's time. In the clean-clone run of commit
@@ -109,13 +110,17 @@ in the run of commit 7949086, since a run's trajectory is fixed by its deck), an
 includes them (``doc/notes/sim-nan-retry.md``).
 
 The plan's CPU table holds about 200 CPU-minutes for the whole specification, with a
-whole-modulator run at 9 CPU-minutes at most, all included. In the clean-clone run each
-whole-modulator run took at most 8.1 CPU-minutes on its first try, and the table comes to about 175
-CPU-minutes with the three retries, inside the plan's total. CPU time moves with the load on the
-machine: the same command beside other work took up to 9.4 CPU-minutes at ss_cold
-(``doc/notes/sim-dcmean-step-tries.md``) and 10.7 at tt (``make dc-transfer``, five runs side by
-side). A 2-core machine would need about 90 to 100 minutes.
+whole-modulator run at 9 CPU-minutes at most, all included. In the clean-clone run of commit df86bca
+each whole-modulator run took at most 8.1 CPU-minutes on its first try, and the table comes to about
+175 CPU-minutes with the three retries, inside the plan's total. CPU time moves with the state of the
+machine: the clean-clone run of commit c5c1c76, with the same deck and the same figures, took 9.9 to
+11.5 CPU-minutes a first try and 177 CPU-minutes for the fifteen runs with their three retries, so
+the table came to about 220, over the plan's total (``signoff/pending``, dcmean-cpu). The same command
+beside other work took up to 9.4 CPU-minutes at ss_cold (``doc/notes/sim-dcmean-step-tries.md``) and
+10.7 at tt (``make dc-transfer``, five runs side by side). A 2-core machine would need about 90 to
+115 minutes, close to CI's 120 at the upper end.
 
 The clean-clone run of commit df86bca (``.ci/run``, empty HOME, 8 cores) took 1772 s of wall time,
-29.5 minutes, inside the 30 aimed at. signoff's own check times were 1520 s for watdsm's spec rows
-and 217 s for its three faults.
+29.5 minutes, inside the 30 aimed at; signoff's own check times were 1520 s for watdsm's spec rows
+and 217 s for its three faults. The clean-clone run of commit c5c1c76 took 2199 s, 36.7 minutes,
+inside 45 and over the 30 aimed at. Both ended with SIGNOFF PASS for both configurations.

@@ -33,7 +33,9 @@ model rows come from the model bench at each corner, with int1's gain and invert
 the extraction; the model's noise is an estimate from .noise. That run ended with SIGNOFF PASS for
 int1 (DRC, LVS, extraction, its gain row and its layout fault) and SIGNOFF PASS for watdsm (23 of 23
 items of its spec check, its three planted faults caught). Only SIGNOFF PASS is a sign-off. The run's
-wall time was 1772 s.
+wall time was 1772 s. The clean-clone run of commit c5c1c76, after a clean-up of the benches' code,
+gave the same figures and verdicts in 2199 s; its whole-modulator runs used more CPU time (9.9 to 11.5
+CPU-minutes a first try, over the plan's 9, `signoff/pending`).
 
 | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|
