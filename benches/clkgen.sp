@@ -16,25 +16,27 @@ rclk_55 src_55 clk_55 1k
 xdut_45 clk_45 phi1_45 phi1b_45 phi1d_45 phi1db_45 phi2_45 phi2b_45 phi2d_45 phi2db_45 phic_45 vdd_45 vss clkgen
 xdut_55 clk_55 phi1_55 phi1b_55 phi1d_55 phi1db_55 phi2_55 phi2b_55 phi2d_55 phi2db_55 phic_55 vdd_55 vss clkgen
 
-* 300 fF on every output: switch gates and wire of the integrators, summer and comparator
-xl1a phi1_45 vss cparasitic c=300f
-xl2a phi1b_45 vss cparasitic c=300f
-xl3a phi1d_45 vss cparasitic c=300f
-xl4a phi1db_45 vss cparasitic c=300f
-xl5a phi2_45 vss cparasitic c=300f
-xl6a phi2b_45 vss cparasitic c=300f
-xl7a phi2d_45 vss cparasitic c=300f
-xl8a phi2db_45 vss cparasitic c=300f
-xl9a phic_45 vss cparasitic c=300f
-xl1b phi1_55 vss cparasitic c=300f
-xl2b phi1b_55 vss cparasitic c=300f
-xl3b phi1d_55 vss cparasitic c=300f
-xl4b phi1db_55 vss cparasitic c=300f
-xl5b phi2_55 vss cparasitic c=300f
-xl6b phi2b_55 vss cparasitic c=300f
-xl7b phi2d_55 vss cparasitic c=300f
-xl8b phi2db_55 vss cparasitic c=300f
-xl9b phic_55 vss cparasitic c=300f
+* each line's load in the macro: switch gates counted from the netlists at 1.31 fF/um (nmos) and
+* 1.10 fF/um (pmos), int1's extracted wiring, and 40 fF of routing between the blocks (20 fF for phic,
+* which only reaches the comparator beside clkgen)
+xl1a phi1_45 vss cparasitic c=107f
+xl2a phi1b_45 vss cparasitic c=126f
+xl3a phi1d_45 vss cparasitic c=107f
+xl4a phi1db_45 vss cparasitic c=117f
+xl5a phi2_45 vss cparasitic c=135f
+xl6a phi2b_45 vss cparasitic c=160f
+xl7a phi2d_45 vss cparasitic c=48f
+xl8a phi2db_45 vss cparasitic c=41f
+xl9a phic_45 vss cparasitic c=29f
+xl1b phi1_55 vss cparasitic c=107f
+xl2b phi1b_55 vss cparasitic c=126f
+xl3b phi1d_55 vss cparasitic c=107f
+xl4b phi1db_55 vss cparasitic c=117f
+xl5b phi2_55 vss cparasitic c=135f
+xl6b phi2b_55 vss cparasitic c=160f
+xl7b phi2d_55 vss cparasitic c=48f
+xl8b phi2db_55 vss cparasitic c=41f
+xl9b phic_55 vss cparasitic c=29f
 
 * test currents for the output resistance, off in the transient
 itesth phi2_45 vss dc 0
@@ -175,7 +177,7 @@ echo "edge_ns = $&edge"
 echo "skew_ns = $&skew"
 echo "clk_p_uw = $&power"
 
-* output resistance of the 8u/4u final stage, high (phi2) and low (phi1), from two operating points
+* output resistance of the 4u/2u final stage, high (phi2) and low (phi1), from two operating points
 * with clk held low: 50 uA drawn from phi2 and pushed into phi1
 * (the first point's values are carried as strings: the second op opens a new plot)
 op

@@ -55,7 +55,7 @@ xnpc vbpc vcn np1 vss sg13_lv_nmos w=1u l=0.5u m=8
 xnp np1 vnm vss vss sg13_lv_nmos w=1u l=2u m=8
 xnic imon vcn ni1 vss sg13_lv_nmos w=1u l=0.5u  $ imon = pmos replica / 8, flat within the tester's +-0.1 v
 xni ni1 vnm vss vss sg13_lv_nmos w=1u l=2u
-xnps ps vnm vss vss sg13_lv_nmos w=1u l=2u m=3
+xnps ps vnm vss vss sg13_lv_nmos w=0.5u l=2u m=3  $ 0.5 ua
 xnok y vnm vss vss sg13_lv_nmos w=1u l=2u m=2
 
 * nmos replica: a whole int1 half at 8 ua, since narrower nmos fingers shift vgs by 20 mv
@@ -63,19 +63,23 @@ xrnc vgnr vbnc rn1 vss sg13_lv_nmos w=8u l=0.3u
 xrni rn1 vgnr rn2 vss sg13_lv_nmos w=8u l=0.5u
 xrns rn2 ns vss vss sg13_lv_nmos w=8u l=0.5u  $ one 8u device, as the inverter's starve: a 6u + 2u split set vgnr 6 % strong
 xrnr vbnc vgnr vss rppd w=0.5u l=53u  $ ~28 kohm: vbnc = vgnr + 0.22 v leaves the input ~0.2 v of vds
-xmns ns vp vdd vdd sg13_lv_pmos w=1u l=2u m=30
-xdns ns ns vss vss sg13_lv_nmos w=0.5u l=0.5u  $ 1 ua: the starving devices' gate, corners within 20 mv
-xmnl vbns vp vdd vdd sg13_lv_pmos w=1u l=2u m=30  $ own diode for the line: the replica settles before the line's cap is charged
-xdnl vbns vbns vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmns ns vp vdd vdd sg13_lv_pmos w=1u l=2u m=15  $ 0.5 ua
+* two 0.5u/0.5u devices in series halve the diode's current at the density of one: a single 0.5u/1u
+* diode sits 36 mv lower, since the longer channel has the lower threshold
+xdns ns ns nsm vss sg13_lv_nmos w=0.5u l=0.5u  $ the starving devices' gate, corners within 20 mv
+xdns2 nsm ns vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmnl vbns vp vdd vdd sg13_lv_pmos w=1u l=2u m=15  $ own diode for the line: the replica settles before the line's cap is charged
+xdnl vbns vbns nlm vss sg13_lv_nmos w=0.5u l=0.5u  $ as xdns
+xdnl2 nlm vbns vss vss sg13_lv_nmos w=0.5u l=0.5u
 
 * pmos replica: one 8u finger of each int1 pmos at 2.67 ua
 xrpc vgpr vbpc rp1 vdd sg13_lv_pmos w=8u l=0.3u
 xrpi rp1 vgpr rp2 vdd sg13_lv_pmos w=8u l=0.5u
 xrps rp2 ps vdd vdd sg13_lv_pmos w=8u l=0.5u
 xrpr vgpr vbpc vss rppd w=0.5u l=160u  $ ~83 kohm: vbpc = vgpr - 0.22 v
-xdps ps ps vdd vdd sg13_lv_pmos w=1u l=0.5u  $ 1 ua/um: the starving devices saturate at 3 iq
-xnpl vbps vnm vss vss sg13_lv_nmos w=1u l=2u m=3  $ own diode for the line, as on vbns
-xdpl vbps vbps vdd vdd sg13_lv_pmos w=1u l=0.5u
+xdps ps ps vdd vdd sg13_lv_pmos w=0.5u l=0.5u  $ 1 ua/um: the starving devices saturate at 3 iq
+xnpl vbps vnm vss vss sg13_lv_nmos w=0.5u l=2u m=3  $ own diode for the line, as on vbns
+xdpl vbps vbps vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 
 * bias_ok
 xpok y vbps vdd vdd sg13_lv_pmos w=1.5u l=0.5u  $ 1.5 ua once vbps is down, against 0.67 ua

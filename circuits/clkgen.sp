@@ -21,8 +21,9 @@ xnph1 ph1 ph1n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcw1 ph1 vss cparasitic c=4f
 
 * phase 1 delay, from the phi1 pre-driver
-* 15.5 kohm x 84 fF: rc sets most of the 1 to 2 ns, so it tracks rppd and mim (about +-20 %)
-xrd1 phi1x dly1 vss rppd w=0.5u l=30u
+* 16 kohm x 84 fF: rc sets most of the 1 to 2 ns, so it tracks rppd and mim (about +-20 %);
+* centred again for the lighter output stages
+xrd1 phi1x dly1 vss rppd w=0.5u l=31u
 xcd1 dly1 vss cap_cmim w=7.5u l=7.5u
 * 1.4u/2u, threshold at mid-supply: a large receiver on a light load wastes little of the slow ramp
 xprd1 ph1dr dly1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -60,8 +61,8 @@ xnph2 ph2 ph2n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xcw3 ph2 vss cparasitic c=3f
 
 * phase 2 delay, from the phi2 pre-driver
-* 15.5 kohm x 84 fF: as phase 1
-xrd2 phi2x dly2 vss rppd w=0.5u l=30u
+* 16 kohm x 84 fF: as phase 1
+xrd2 phi2x dly2 vss rppd w=0.5u l=31u
 xcd2 dly2 vss cap_cmim w=7.5u l=7.5u
 * 1.4u/2u receiver, threshold at mid-supply
 xprd2 ph2dr dly2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -87,47 +88,48 @@ xpal1 allow1 gap2n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xnal1 allow1 gap2n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * output drivers
-* true outputs: 1u/2u pre-driver, then 4u/8u for 0.42 ns 10-90 % on 300 fF at ss_cold
+* true outputs: 1u/2u pre-driver, then 2u/4u for the lines' 30 to 160 fF (gates, int1's extracted wiring
+* and routing between the blocks); the pre-driver also drives the delay rc, so it keeps its size
 * complements: an always-on 1u/2u tgate in place of the pre-driver, so both edges cross near mid-supply
 xpo1a phi1x ph1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xno1a phi1x ph1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpo1b phi1 phi1x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xno1b phi1 phi1x vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpo1b phi1 phi1x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xno1b phi1 phi1x vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xpt1 ph1 vss phi1bx vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xnt1 ph1 vdd phi1bx vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpo1c phi1b phi1bx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xno1c phi1b phi1bx vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpo1c phi1b phi1bx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xno1c phi1b phi1bx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * phic: its own copy of the phi1b driver
 xptc ph1 vss phicx vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xntc ph1 vdd phicx vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpoc phic phicx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xnoc phic phicx vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpoc phic phicx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xnoc phic phicx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 xpo2a phi2x ph2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xno2a phi2x ph2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpo2b phi2 phi2x vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xno2b phi2 phi2x vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpo2b phi2 phi2x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xno2b phi2 phi2x vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xpt2 ph2 vss phi2bx vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xnt2 ph2 vdd phi2bx vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpo2c phi2b phi2bx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xno2c phi2b phi2bx vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpo2c phi2b phi2bx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xno2c phi2b phi2bx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 xpd1a phi1dx ph1del vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xnd1a phi1dx ph1del vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpd1b phi1d phi1dx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xnd1b phi1d phi1dx vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpd1b phi1d phi1dx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xnd1b phi1d phi1dx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xptd1 ph1del vss phi1dbx vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xntd1 ph1del vdd phi1dbx vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpd1c phi1db phi1dbx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xnd1c phi1db phi1dbx vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpd1c phi1db phi1dbx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xnd1c phi1db phi1dbx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 xpd2a phi2dx ph2del vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xnd2a phi2dx ph2del vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpd2b phi2d phi2dx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xnd2b phi2d phi2dx vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpd2b phi2d phi2dx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xnd2b phi2d phi2dx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xptd2 ph2del vss phi2dbx vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xntd2 ph2del vdd phi2dbx vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpd2c phi2db phi2dbx vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xnd2c phi2db phi2dbx vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xpd2c phi2db phi2dbx vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xnd2c phi2db phi2dbx vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends clkgen

@@ -9,10 +9,10 @@ xcv v vss cparasitic c=2f
 * 2f: one gate input plus a short wire
 
 * logic
-* one threshold, no unknown band: an unknown on clk counts as two rising
+* one threshold at mid-supply, no unknown band: an unknown on clk counts as two rising
 * edges in the logic and would clock every register twice
 ain [clk en bias_ok v] [clk_d en_d bias_ok_d v_d] ctrl_in
-.model ctrl_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=50p fall_delay=50p)
+.model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 actl [clk_d en_d bias_ok_d v_d] [dout_d ready_d int_rst_d] dsm_ctrl_cosim
 * 0.5 ns ramps into the buffer gates, which restore sharp edges
 aout [dout_d ready_d int_rst_d ~int_rst_d] [dout_g ready_g int_rst_g int_rstb_g] ctrl_out
