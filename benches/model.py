@@ -6,10 +6,11 @@ import sys
 
 import numpy as np
 
-from spice import (FOLDER, STACK, TEMP, VDD, SimulationError, TrimError, bench_body, capacitors, code_params, figure,
+from spice import (FOLDER, ROOT, STACK, TEMP, VDD, SimulationError, TrimError, bench_body, code_params, figure,
                    int1_gain, simulate, stack_devices, trimmed_code, values)
-from watdsm.bitstream import MeasureError, read_table
-from watdsm.model import BOLTZMANN, KELVIN, ModelError, Params, dynamic_range, peak_sndr
+from watdsm.bitstream import MeasureError, crossings, read_table
+from watdsm.model import (BOLTZMANN, KELVIN, PEAK_LEVELS, SEEDS, USABLE_MARGIN_DB, ModelError, Params,
+                          active_crossover, dynamic_range, level_sndr, peak_of, peak_sndr, step_settling, usable_top)
 from watdsm.trim import IQ_TARGET
 
 # integrating phase: phi2 high, half a 5.12 mhz cycle less the two non-overlap gaps and the delayed edges
@@ -20,6 +21,35 @@ SWING_SIDE = 0.2
 IQ_TOLERANCE = 0.25
 WHITE_BAND = (2e6, 2e7)
 FLICKER_BAND = (100.0, 2e3)
+CAPACITORS = ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3", "ccn", "ccp", "crn", "crp")
+LOOP_CONTROL = """.control
+set num_threads=1
+ac dec 20 10 10g
+let loop_p = -v(vgp)/v(gip)
+let loop_n = -v(vgn)/v(gin)
+wrdata loop.txt db(loop_p) 180/pi*cph(loop_p) db(loop_n) 180/pi*cph(loop_n)
+.endc
+.end
+"""
+
+
+def capacitors(code):
+    """The caps bench's capacitors at the corner, with the inverters' refresh capacitors added at their
+    drawn sizes."""
+    inverter = (ROOT / "circuits" / "inv.sp").read_text()
+    added = []
+    for name in ("crn", "crp"):
+        size = re.search(rf"(?m)^x{name}\s+\S+\s+\S+\s+cap_cmim\s+(w=\S+\s+l=\S+)", inverter)
+        if not size:
+            raise MeasureError(f"no cap_cmim x{name} in the inverter's schematic")
+        added += [f"v{name} n{name} 0 dc 0 ac 1", f"x{name} n{name} 0 cap_cmim {size[1]}"]
+    body = bench_body("caps")
+    names = "foreach name cs1 ci1 ccm1 cs2 ci2 ccm2 ca1 ca2 cb3 ccn ccp"
+    if names not in body or "\n.control" not in body:
+        raise MeasureError("the caps bench no longer lists its capacitors as the model bench expects")
+    body = body.replace(names, names + " crn crp").replace("\n.control", "\n" + "\n".join(added) + "\n.control")
+    found = values(simulate("caps", body, params=code_params(code)))
+    return {name: figure(found, f"c_{name}", "caps") for name in CAPACITORS}
 
 
 def summer(code):
@@ -29,12 +59,31 @@ def summer(code):
 
 
 def crossover(code):
-    """The lower of the two int1 loops' crossover frequencies in phi2, and the phase margin there."""
-    text = simulate("int1_ac", bench_body("int1_ac"), params=code_params(code))
-    found = re.findall(r"(?m)^phi1 0 side \d: margin (\S+) deg, taken at (\S+) hz", text)
-    if len(found) != 2:
-        raise MeasureError("int1_ac printed no phi2 crossover for both sides")
-    return min(float(f) for _, f in found), min(float(m) for m, _ in found)
+    """The lower of the two int1 loops' active crossovers in phi2 and the phase margin there, from the stab1
+    deck's circuit held in phi2; (None, None) where a side's gain meets 0 dB only on its feed-through."""
+    circuit = bench_body("int1_ac").split(".control")[0]
+    if ".param p1=1" not in circuit:
+        raise MeasureError("int1_ac no longer sets its phase with .param p1")
+    simulate("int1_loop", circuit.replace(".param p1=1", ".param p1=0") + LOOP_CONTROL, params=code_params(code))
+    frequency, table = read_columns("loop.txt", 4)
+    found = []
+    for magnitude, phase in ((table[:, 0], table[:, 1]), (table[:, 2], table[:, 3])):
+        fc = active_crossover(frequency, magnitude)
+        if fc is None:
+            return None, None
+        found.append((fc, 180 + float(np.interp(math.log10(fc), np.log10(frequency), phase))))
+    return min(found)
+
+
+def int1_step(code):
+    """int1's harder step (1 FS from a displaced output) in a short transient, with the 1.7 FS step before it
+    for the slew rate."""
+    simulate("int1_step", bench_body("int1_step"), params=code_params(code))
+    time, columns = read_table(FOLDER / "step.txt", ("x1", "phase"))
+    rises = crossings(time, columns["phase"], 0.5, rising=True)
+    if rises.size < 2:
+        raise MeasureError(f"int1_step: {rises.size} phi2 rises, expected the two steps' at least")
+    return time, columns["x1"], rises[-2], rises[-1]
 
 
 def read_columns(name, count):
@@ -62,7 +111,8 @@ def noise_body(devices):
 
 
 def inverter_noise(code, caps):
-    """Input-referred density of one int1 inverter at the reset operating point: white floor and 1/f K.
+    """Input-referred density of one int1 inverter at the reset operating point (white floor and 1/f K),
+    its reset current, and its input devices' gm and gate capacitance.
 
     Each stack device's noise at the output is turned back into a drain current by the output impedance
     and referred to the input by the stack's transconductance, each gate's through its coupling capacitor.
@@ -73,9 +123,9 @@ def inverter_noise(code, caps):
     if abs(iq - IQ_TARGET) > IQ_TOLERANCE * IQ_TARGET:
         raise MeasureError(f"the reset operating point carries {iq * 1e6:.2f} ua, not {IQ_TARGET * 1e6:.0f} ua "
                            f"within {IQ_TOLERANCE:.0%}")
-    coupling_n = caps["ccn"] / (caps["ccn"] + figure(found, "cgg_n_ff", "int1_noise") * 1e-15)
-    coupling_p = caps["ccp"] / (caps["ccp"] + figure(found, "cgg_p_ff", "int1_noise") * 1e-15)
-    gm = (figure(found, "gm_n_us", "int1_noise") * coupling_n + figure(found, "gm_p_us", "int1_noise") * coupling_p) * 1e-6
+    gate = {side: figure(found, f"cgg_{side}_ff", "int1_noise") * 1e-15 for side in "np"}
+    gm_side = {side: figure(found, f"gm_{side}_us", "int1_noise") * 1e-6 for side in "np"}
+    gm = (gm_side["n"] * caps["ccn"] / (caps["ccn"] + gate["n"]) + gm_side["p"] * caps["ccp"] / (caps["ccp"] + gate["p"]))
 
     frequency, stack = read_columns("stack.txt", count)
     frequency_z, impedance = read_columns("impedance.txt", 1)
@@ -88,7 +138,7 @@ def inverter_noise(code, caps):
     flicker = float(np.mean((density[low] - white) * frequency[low]))
     if not (white > 0 and flicker >= 0):
         raise MeasureError(f"no noise floor in the sweep (white {white:.3g}, 1/f {flicker:.3g})")
-    return white, flicker, iq
+    return white, flicker, iq, gm_side, gate
 
 
 def comparator_noise(caps):
@@ -104,19 +154,20 @@ def comparator_noise(caps):
 
 
 def main():
-    measured = []
     try:
         code = trimmed_code("model")
         caps = capacitors(code)
         ratio_x1, ratio_x2 = summer(code)
         gain_db, trip_mv = int1_gain(code)
         fc, margin = crossover(code)
-        white, flicker, iq = inverter_noise(code, caps)
+        white, flicker, iq, gm, gate = inverter_noise(code, caps)
+        step_time, step_x1, slewed_start, step_start = int1_step(code)
     except (SimulationError, TrimError, MeasureError) as failure:
         print(f"# model failed: {failure}")
         return 1
-    measured += ["a1", "a2", "gain1_db", "cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "settle1", "inv1_density", "inv1_flicker",
-                 "inv1_ugb", "comp_noise_fs"]
+    measured = ["a1", "a2", "gain1_db", "cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "settle1", "linear1_fs",
+                "inv1_density", "inv1_flicker", "inv1_ugb", "comp_noise_fs", "gmn1", "gmp1", "ccn1", "ccp1", "cgn1",
+                "cgp1", "crn1", "crp1"]
 
     # the gate couplings and switches on each virtual ground, about 0.1 pf, from the inverter's sizes
     parasitic = 0.1e-12
@@ -124,18 +175,35 @@ def main():
     beta2 = caps["ci2"] / (caps["ci2"] + caps["cs2"] + caps["ccm2"] + parasitic / 3)
     scale1 = caps["cs1"] / caps["ci1"]
     scale2 = caps["cs2"] / caps["ci2"]
+
+    # int2 has no gain reading of its own: int1's stands in for it
+    gain2_db = gain_db
+
     try:
+        step_fs = abs(step_x1[-1] - np.interp(step_start, step_time, step_x1)) / (VDD * scale1)
+        step = step_settling(step_time, step_x1, step_start, T_INTEGRATE, step_fs,
+                             slewed=(step_time, step_x1, slewed_start))
+
+        # noise bandwidth: the larger of the active crossover and the step's tail, so neither reading lowers it
+        closed_loop = max(fc or 0.0, 1 / (2 * math.pi * step.tau))
+
         params = Params(
             a1=ratio_x1 * scale1, a2=ratio_x2 * scale1 * scale2,
-            full_scale=VDD, temp=TEMP, gain1_db=gain_db, gain2_db=gain_db,
+            full_scale=VDD, temp=TEMP, gain1_db=gain_db, gain2_db=gain2_db,
             cs1=caps["cs1"], ci1=caps["ci1"], ccm1=caps["ccm1"], cs2=caps["cs2"], ci2=caps["ci2"], ccm2=caps["ccm2"],
-            settle1=math.exp(-2 * math.pi * fc * T_INTEGRATE),
+            settle1=step.settle1, linear1_fs=step.linear_fs,
             swing1_fs=2 * SWING_SIDE / (VDD * scale1), swing2_fs=2 * SWING_SIDE / (VDD * scale1 * scale2),
-            inv1_density=white, inv1_flicker=flicker, inv1_ugb=fc / beta1, beta1=beta1,
-            inv2_density=white * IQ_TARGET / 3e-6, inv2_ugb=fc / beta1, beta2=beta2, int2_scale=scale1,
-            comp_offset_fs=0.0, comp_noise_fs=comparator_noise(caps))
-        sqnr_ideal, ideal_level = peak_sndr(Params(ktc=False))
-        sndr_peak, peak_level = peak_sndr(params)
+            inv1_density=white, inv1_flicker=flicker, inv1_ugb=closed_loop / beta1, beta1=beta1,
+            inv2_density=white * IQ_TARGET / 3e-6, inv2_ugb=closed_loop / beta1, beta2=beta2, int2_scale=scale1,
+            comp_offset_fs=0.0, comp_noise_fs=comparator_noise(caps),
+            gmn1=gm["n"], gmp1=gm["p"], ccn1=caps["ccn"], ccp1=caps["ccp"], cgn1=gate["n"], cgp1=gate["p"],
+            crn1=caps["crn"], crp1=caps["crp"])
+
+        # the ideal loop draws no noise, so one seed is its mean
+        sqnr_ideal, ideal_level = peak_sndr(Params(ktc=False), seeds=(0,))
+        results = level_sndr(params)
+        sndr_peak, peak_level = peak_of(PEAK_LEVELS, results)
+        usable = usable_top(PEAK_LEVELS, results)
         dr = dynamic_range(params)
     except ModelError as failure:
         print(f"# model failed: {failure}")
@@ -144,19 +212,37 @@ def main():
     print(f"trim_code = {code}")
     print(f"sqnr_ideal_db = {sqnr_ideal:.2f}")
     print(f"sqnr_ideal_level_dbfs = {ideal_level:.1f}")
+    print(f"# SNDR at each level is the mean over {len(SEEDS)} seeds: "
+          + ", ".join(f"{level:g} dBFS {value:.2f} dB" for level, value in zip(PEAK_LEVELS, results)))
     print(f"sndr_peak_db = {sndr_peak:.2f}")
     print(f"sndr_peak_level_dbfs = {peak_level:.1f}")
+    print(f"usable_top_dbfs = {usable:.1f}")
     print(f"dr_db = {dr:.2f}")
+    print(f"ktc_noise_dbfs2 = {10 * math.log10(params.ktc1_fs2):.2f}")
+    print(f"refresh_noise_dbfs2 = {10 * math.log10(params.refresh1_fs2):.2f}")
     print(f"iq_reset_ua = {iq * 1e6:.3f}")
-    print(f"int1_crossover_mhz = {fc / 1e6:.3f}")
-    print(f"int1_pm_phi2_deg = {margin:.1f}")
+    if fc is None:
+        print("# int1's phi2 loop gain meets 0 dB only on its feed-through plateau: no active crossover")
+    else:
+        print(f"int1_crossover_mhz = {fc / 1e6:.3f}")
+        print(f"int1_pm_phi2_deg = {margin:.1f}")
+    print(f"noise_bandwidth_mhz = {closed_loop * math.pi / 2 / 1e6:.3f}")
+    print(f"step_fs = {step_fs:.4f}")
+    print(f"step_settle_ns = {step.t_settle * 1e9:.2f}")
+    print(f"step_tau_ns = {step.tau * 1e9:.3f}")
+    print(f"step_kick = {step.kick:.3f}")
+    print(f"step_slew_fs_per_ns = {step.slew * step_fs * 1e-9:.4f}")
+    print(f"settle_residual_1fs = {params.residual1(1.0):.4g}")
+    print(f"settle_residual_2fs = {params.residual1(2.0):.4g}")
     print(f"trip_diff_mv = {trip_mv:.4f}")
     print(f"inv1_white_nv = {math.sqrt(white) * 1e9:.3f}")
     print(f"inv1_noise_1khz_nv = {math.sqrt(white + flicker / 1e3) * 1e9:.3f}")
     print(f"e1_rms_ufs = {params.noise1_fs * 1e6:.3f}")
     print(params.lines(), end="")
     print(f"# measured at this corner: {', '.join(measured)}; the inverter noise is an estimate from .noise")
-    print("# nominal: gain2_db (int2's inverter is int1's, scaled), inv2_density (int1's scaled by the current), "
+    print(f"# usable input range: -{dr:.1f} dBFS up to the highest level whose seed-mean SNDR stays within "
+          f"{USABLE_MARGIN_DB:g} dB of the peak, level by level from the peak")
+    print("# nominal: gain2_db (int1's), inv2_density (int1's scaled by the current), "
           "comp_offset_fs (no mismatch at a corner), the parasitic 0.1 pf on each virtual ground, the swings, "
           f"the integrating time {T_INTEGRATE * 1e9:.0f} ns")
     return 0

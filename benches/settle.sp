@@ -1,4 +1,4 @@
-first integrator settling on the largest step in use, then on a full-scale step, then the dc sign
+first integrator settling on the largest step in use, then on a full-scale step from a displaced output, then the dc sign
 vdd vdd 0 {vdd}
 vss vss 0 0
 * reference as a board feeds it: a buffer's output through a 10 ohm isolation resistor, 100 nf ceramic at
@@ -77,9 +77,9 @@ let erra = abs(x1 - xa)/abs(xa - xa0)
 * a measure that fails leaves the value set before it, and the figure at its failing sentinel
 let tsa = 0
 meas tran tsa when erra=1e-3 cross=last from=ta to=1.47u
-let t_settle_ns = 999
+let t_settle_reset_ns = 999
 if (tsa > ta)
-  let t_settle_ns = (tsa - ta)*1e9
+  let t_settle_reset_ns = (tsa - ta)*1e9
 end
 let step_fs = (xa - xa0)/(v(vdd)[0]/8)
 
@@ -94,6 +94,12 @@ if (tsb > tb)
   let t_settle_1fs_ns = (tsb - tb)*1e9
 end
 
+* the row reads the harder of the two steps
+let t_settle_ns = t_settle_reset_ns
+if (t_settle_1fs_ns > t_settle_reset_ns)
+  let t_settle_ns = t_settle_1fs_ns
+end
+
 * dc sign (design review R4): u = +0.5 fs and, from the comparator, v = -1 (dacn selected, dacp not) in the
 * integrating phase that starts near 2.07 us; x1 must rise over it
 let xc = -9
@@ -106,6 +112,6 @@ let sign_ok = 0
 if (xc > xb) & (dnc > v(vdd)[0]/2) & (dpc < v(vdd)[0]/2)
   let sign_ok = 1
 end
-print t_settle_ns t_settle_1fs_ns step_fs sign_ok
+print t_settle_ns t_settle_reset_ns t_settle_1fs_ns step_fs sign_ok
 .endc
 .end

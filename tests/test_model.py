@@ -1,10 +1,12 @@
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
-from watdsm.model import (ModelError, Params, band_powers, dc_mean, dynamic_range, peak_sndr, simulate, sine,
-                          spectrum_sndr)
+from watdsm.model import (BOLTZMANN, KELVIN, ModelError, Params, active_crossover, band_powers, dc_mean,
+                          dynamic_range, mean_sndr, peak_of, peak_sndr, simulate, sine, sndr, spectrum_sndr,
+                          step_settling, usable_top)
 
 POINTS = 2 ** 16
 IDEAL = Params(ktc=False)
@@ -31,10 +33,14 @@ def inband_noise(params, level_dbfs, seed=0):
     return band_powers(simulate(u, params, seed)["v"], params, fin_bin)[1]
 
 
+def kt(params):
+    return BOLTZMANN * (params.temp + KELVIN)
+
+
 # ideal loop
 
 def test_ideal_peak_sqnr():
-    peak, level = peak_sndr(IDEAL)
+    peak, level = peak_sndr(IDEAL, seeds=(0,))
     assert 80 <= peak <= 95
     assert -6 <= level <= -1
 
@@ -57,7 +63,7 @@ def test_sndr_reads_a_known_tone():
 
 
 def test_dynamic_range_with_ktc_noise():
-    assert 80 <= dynamic_range(Params()) <= 100
+    assert 80 <= dynamic_range(Params(), seeds=(0, 1)) <= 100
 
 
 # leakage
@@ -91,7 +97,7 @@ def test_ktc_noise_known_answer():
 
 
 def test_white_input_noise_lands_in_band_as_sigma_squared_over_osr():
-    noisy = Params(ktc=False, inv1_density=1.44e-6 / (math.pi * 0.5 * 40e6), beta1=0.5, inv1_ugb=40e6)
+    noisy = Params(ktc=False, inv1_density=1e-6 / (math.pi * 0.5 * 40e6), beta1=0.5, inv1_ugb=40e6)
     assert noisy.noise1_fs == pytest.approx(1e-3, rel=1e-6)
 
     added = inband_noise(noisy, -6.0) - inband_noise(IDEAL, -6.0)
@@ -109,14 +115,196 @@ def test_flicker_noise_lands_in_band_as_its_integral():
 
 
 def test_second_integrator_noise_is_shaped():
-    noisy = Params(ktc=False, inv2_density=1.44e-6 / (math.pi * 0.5 * 40e6), beta2=0.5, inv2_ugb=40e6)
+    noisy = Params(ktc=False, inv2_density=1e-6 / (math.pi * 0.5 * 40e6), beta2=0.5, inv2_ugb=40e6)
     assert noisy.noise2_fs == pytest.approx(1e-3, rel=1e-6)
     added = inband_noise(noisy, -6.0) - inband_noise(IDEAL, -6.0)
     assert added < 0.01 * noisy.noise2_fs ** 2 / noisy.osr
 
 
+def test_inverter_noise_carries_the_common_mode_capacitor():
+    bare = Params(ktc=False, ccm1=0.0, inv1_density=1e-15, beta1=0.5, inv1_ugb=40e6, inv1_flicker=1e-9)
+    loaded = dataclasses.replace(bare, ccm1=0.06e-12)
+    assert (loaded.noise1_fs / bare.noise1_fs) ** 2 == pytest.approx(1.44, rel=1e-9)
+    assert loaded.flicker1_fs2 / bare.flicker1_fs2 == pytest.approx(1.44, rel=1e-9)
+    assert loaded.flicker1_fs2 == pytest.approx(2 * 1e-9 * 1.44 / 1.2 ** 2, rel=1e-9)
+
+
 def test_int2_scale_refers_noise_to_x1():
     assert Params(int2_scale=0.125).noise2_fs == pytest.approx(8 * Params().noise2_fs)
+
+
+# refresh noise of the gate batteries
+
+def refreshed(capacitor, **change):
+    """Both gates alike: gm equal, no gate capacitance, Cr = Cc, so each weight is 1/2 and a = 1/2."""
+    return Params(ktc=True, cs1=1e6, ccm1=0.2e6, full_scale=1.2, gmn1=1e-4, gmp1=1e-4, cgn1=0.0, cgp1=0.0,
+                  ccn1=capacitor, ccp1=capacitor, crn1=capacitor, crp1=capacitor, **change)
+
+
+def test_refresh_noise_known_answer():
+    # each battery 3 kT/C a cycle in band, two gates at a weight of 1/2, two inverters: 3 kT/C/osr in FS^2
+    params = refreshed(10e-15)
+    assert params.refresh1_weights == (0.5, 0.5)
+    assert params.refresh1[0][0] == pytest.approx(0.5)
+    assert params.refresh1_fs2 == pytest.approx(3 * kt(params) / 10e-15 / params.osr, rel=1e-9)
+
+    quiet = dataclasses.replace(params, gmn1=0.0, gmp1=0.0)
+    assert quiet.refresh1_fs2 == 0.0
+    added = np.mean([inband_noise(params, -6.0, seed) - inband_noise(quiet, -6.0, seed) for seed in range(3)])
+    assert 10 * math.log10(added / params.refresh1_fs2) == pytest.approx(0.0, abs=1.0)
+
+
+def test_refresh_battery_holds_kt_over_its_own_capacitance():
+    params = Params(gmn1=1e-4, gmp1=1e-4)
+    for (kept, fresh), hold, refresh in zip(params.refresh1, (0.115e-12, 0.359e-12), (0.2e-12, 0.6e-12)):
+        assert kept == pytest.approx(hold / (hold + refresh))
+        assert fresh ** 2 / (1 - kept ** 2) == pytest.approx(kt(params) / hold, rel=1e-9)
+
+
+def test_refresh_weights_follow_each_side_gm():
+    params = Params(gmn1=3e-4, gmp1=1e-4, ccn1=1e-13, cgn1=0.0, ccp1=1e-13, cgp1=1e-13)
+    assert params.refresh1_weights == pytest.approx((3e-4 / 3.5e-4, 1e-4 / 3.5e-4))
+    swapped = Params(gmn1=1e-4, gmp1=3e-4, ccn1=1e-13, cgn1=1e-13, ccp1=1e-13, cgp1=0.0)
+    assert swapped.refresh1_weights == pytest.approx((1e-4 / 3.5e-4, 3e-4 / 3.5e-4))
+
+
+def test_refresh_noise_off_without_ktc_or_gm():
+    assert Params().refresh1_fs2 == 0.0
+    assert Params(ktc=False, gmn1=1e-4, gmp1=1e-4).refresh1_fs2 == 0.0
+    u, _ = sine(4096, IDEAL, -6.0)
+    assert (simulate(u, Params(gmn1=1e-4, gmp1=1e-4), 3)["v"] != simulate(u, Params(), 3)["v"]).any()
+
+
+# settling
+
+def test_residual_grows_with_the_step_beyond_the_linear_range():
+    params = Params(settle1=1e-4, linear1_fs=0.5)
+    assert params.residual1(0.4) == 1e-4
+    assert params.residual1(-0.5) == 1e-4
+    assert params.residual1(1.0) == pytest.approx(1e-4 * math.e / 2, rel=1e-12)
+    assert params.residual1(-1.0) == params.residual1(1.0)
+    assert params.residual1(2.0) > params.residual1(1.0)
+    assert Params(settle1=0.5, linear1_fs=0.1).residual1(3.0) == 1.0
+
+
+def test_slewing_step_in_the_loop():
+    result = simulate(np.zeros(2), Params(ktc=False, settle1=0.1, linear1_fs=0.5))
+    assert result["v"][0] == 1.0
+    assert result["x1"][1] == pytest.approx(-(1 - 0.1 * math.e / 2), rel=1e-12)
+    assert simulate(np.zeros(2), Params(ktc=False, settle1=0.1))["x1"][1] == pytest.approx(-0.9)
+
+
+def exponential_step(step, tau, delay=0.0, start=100e-9, stop=600e-9):
+    time = np.arange(0, stop, 0.05e-9)
+    elapsed = np.clip(time - start - delay, 0, None)
+    return time, 0.3 + step * (1 - np.exp(-elapsed / tau)) * (time >= start + delay)
+
+
+@pytest.mark.parametrize("step", [0.15, -0.15])
+def test_step_settling_known_answer(step):
+    time, x1 = exponential_step(step, 8e-9)
+    found = step_settling(time, x1, 100e-9, 88e-9)
+    assert found.t_settle == pytest.approx(8e-9 * math.log(1e3), abs=0.1e-9)
+    assert found.tau == pytest.approx(8e-9, rel=0.01)
+    assert found.residual == pytest.approx(math.exp(-11), rel=0.03)
+    assert found.kick == 1.0
+    assert found.linear_fs == pytest.approx(1.0, rel=0.02)
+    assert found.settle1 == pytest.approx(found.residual, rel=0.01)
+
+    late = step_settling(*exponential_step(step, 8e-9, delay=10e-9), 100e-9, 88e-9)
+    assert late.t_settle - found.t_settle == pytest.approx(10e-9, abs=0.1e-9)
+    assert late.residual / found.residual == pytest.approx(math.exp(10 / 8), rel=0.03)
+
+
+def test_step_settling_slew_from_the_larger_step():
+    time, x1 = exponential_step(-0.15, 8e-9)
+    ramp = (time, 0.3 - 2 * 0.15 / 8e-9 * np.clip(time - 100e-9, 0, 20e-9), 100e-9)
+    found = step_settling(time, x1, 100e-9, 88e-9, slewed=ramp)
+    assert found.slew == pytest.approx(2 / 8e-9, rel=0.01)
+    assert found.linear_fs == pytest.approx(2.0, rel=0.02)
+
+
+def test_step_settling_garbled_fails():
+    time, x1 = exponential_step(0.15, 8e-9)
+    for bad in ((time, np.where(time > 300e-9, np.nan, x1), 100e-9), (time, x1, 550e-9), (time, x1[:-1], 100e-9),
+                (time, np.full(time.size, 0.3), 100e-9), (time, x1 + 0.01 * np.sin(time / 1e-9), 100e-9)):
+        with pytest.raises(ModelError):
+            step_settling(*bad, 88e-9)
+
+
+# crossover
+
+def integrator_loop(fc, plateau_db=None):
+    frequency = np.logspace(1, 10, 181)
+    loop = 20 * np.log10(fc / frequency)
+    if plateau_db is not None:
+        loop = 10 * np.log10(10 ** (loop / 10) + 10 ** (plateau_db / 10))
+    return frequency, loop
+
+
+def test_active_crossover_known_answer():
+    assert active_crossover(*integrator_loop(56e6)) == pytest.approx(56e6, rel=1e-3)
+    # a plateau p below 0 dB moves the crossing to fc / sqrt(1 - p)
+    expected = 56e6 / math.sqrt(1 - 10 ** -1.2)
+    assert active_crossover(*integrator_loop(56e6, plateau_db=-12.0)) == pytest.approx(expected, rel=0.01)
+
+
+def test_plateau_crossing_is_refused():
+    frequency, loop = integrator_loop(56e6, plateau_db=0.5)
+    loop = loop - 0.7 * (frequency > 150e6) * np.log10(frequency / 150e6)
+    crossing = np.flatnonzero((loop[:-1] >= 0) & (loop[1:] < 0))
+    assert crossing.size == 1 and frequency[crossing[0]] > 150e6
+    assert active_crossover(frequency, loop) is None
+
+
+def test_active_crossover_before_a_plateau_that_rises_again():
+    frequency, loop = integrator_loop(56e6, plateau_db=-3.0)
+    loop = loop + 4.0 * (frequency > 1e9)
+    assert active_crossover(frequency, loop) == pytest.approx(56e6 / math.sqrt(1 - 10 ** -0.3), rel=0.01)
+
+
+def test_active_crossover_garbled_fails():
+    frequency, loop = integrator_loop(56e6)
+    for bad in ((frequency[::-1], loop), (frequency, loop[:-1]), (frequency, np.where(loop < 0, np.nan, loop)),
+                (frequency[:2], loop[:2])):
+        with pytest.raises(ModelError):
+            active_crossover(*bad)
+
+
+# seed means and the usable range
+
+LEVELS = [-12.0, -6.0, -3.0, -2.0, -1.0, -0.5, 0.0]
+
+
+def test_peak_and_usable_top_known_answer():
+    results = [75.0, 80.0, 84.0, 84.5, 82.0, 80.9, 70.0]
+    assert peak_of(LEVELS, results) == (84.5, -2.0)
+    assert usable_top(LEVELS, results) == -1.0
+    assert usable_top(LEVELS, results, margin=4.0) == -0.5
+    assert peak_of(LEVELS[::-1], results[::-1]) == (84.5, -2.0)
+    assert usable_top(LEVELS[::-1], results[::-1]) == -1.0
+
+
+def test_usable_top_stops_at_the_first_drop():
+    results = [75.0, 80.0, 84.0, 84.5, 80.0, 83.0, 83.0]
+    assert usable_top(LEVELS, results) == -2.0
+    assert usable_top(LEVELS, [80.0, 80.0, 80.0, 80.0, 80.0, 80.0, 81.0]) == 0.0
+
+
+def test_usable_top_garbled_fails():
+    for levels, results in ((LEVELS, [80.0] * 6), (LEVELS, [80.0] * 6 + [math.nan]), ([], []),
+                            ([-1.0, -1.0], [80.0, 81.0])):
+        with pytest.raises(ModelError):
+            usable_top(levels, results)
+        with pytest.raises(ModelError):
+            peak_of(levels, results)
+
+
+def test_mean_sndr_is_the_mean_over_seeds():
+    params = Params(gmn1=1e-4, gmp1=1e-4)
+    readings = [sndr(params, -6.0, 2 ** 14, seed) for seed in (0, 1, 2)]
+    assert len(set(readings)) == 3
+    assert mean_sndr(params, -6.0, 2 ** 14, seeds=(0, 1, 2)) == pytest.approx(np.mean(readings), rel=1e-12)
 
 
 # dc means
@@ -188,6 +376,7 @@ def test_nan_fails(field):
 
 def test_invalid_values_fail():
     for change in ({"ci1": 0.0}, {"ccm2": -1e-15}, {"settle1": 1.0}, {"beta1": 1.5}, {"temp": math.inf},
+                   {"linear1_fs": 0.0}, {"crn1": 0.0}, {"gmp1": -1e-6}, {"cgn1": math.inf}, {"linear1_fs": -math.inf},
                    {"gain1_db": -math.inf}, {"gain1_db": -30.0}, {"cs1": "3e-13"}, {"ktc": 1}):
         with pytest.raises(ModelError):
             Params(**change)
