@@ -14,18 +14,19 @@ vimon imon 0 {vdd/2}
 xbias en trim0 trim1 trim2 trim3 imon bias_ok vgnr vgpr vbns vbps vbnc vbpc vdd vss bias
 xvcm en vcm vdd vss vcm
 
-* clock: two cycles in reset, the 1.7 fs step in cycle 2, the 1 fs step in cycle 3 with its low half held
-* 300 ns longer to show the step's end
-vclk clk_s 0 pwl(0 {vdd} 97.6562n {vdd} 97.9562n 0 195.3125n 0 195.6125n {vdd} 292.9688n {vdd} 293.2688n 0
-+ 390.6250n 0 390.9250n {vdd} 488.2812n {vdd} 488.5813n 0 585.9375n 0 586.2375n {vdd} 683.5938n {vdd}
-+ 683.8937n 0)
+* clock: two cycles in reset, the 1.7 fs step in cycle 2, the 1 fs step in cycle 3, each low half held 300 ns
+* longer. the 1 fs step after a held displaced output read 76.8 ns at ss_cold, against 70.4 ns after a
+* normal phase and 79.3 ns in the settle bench
+vclk clk_s 0 pwl(0 {vdd} 97.6562n {vdd} 97.9562n 0 195.3125n 0 195.6125n {vdd} 292.9688n {vdd}
++ 293.2688n 0 390.6250n 0 390.9250n {vdd} 488.2812n {vdd} 488.5813n 0 885.9375n 0 886.2375n {vdd}
++ 983.5938n {vdd} 983.8937n 0)
 rclk clk_s clk 100
 xclk clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db phic vdd vss clkgen
 
 * input: u = -0.7 fs for cycle 2, then 0, changed while the input switches are open
 .param fs={vdd}
-vup up_s 0 pwl(0 {vdd/2-0.35*fs} 0.54u {vdd/2-0.35*fs} 0.5403u {vdd/2})
-vun un_s 0 pwl(0 {vdd/2+0.35*fs} 0.54u {vdd/2+0.35*fs} 0.5403u {vdd/2})
+vup up_s 0 pwl(0 {vdd/2-0.35*fs} 0.7u {vdd/2-0.35*fs} 0.7003u {vdd/2})
+vun un_s 0 pwl(0 {vdd/2+0.35*fs} 0.7u {vdd/2+0.35*fs} 0.7003u {vdd/2})
 rup up_s vinp 1k
 run un_s vinn 1k
 
@@ -59,7 +60,7 @@ set num_threads=1
 optran 1 1 1 10n 10u 0
 save v(x1p) v(x1n) v(phi2) v(vdd)
 * 0.5 ns maximum step, as the settle bench: the 0.1 % tail needs short steps
-tran 0.5n 1.08u 0 0.5n
+tran 0.5n 1.38u 0 0.5n
 let x1 = v(x1p) - v(x1n)
 let phase = v(phi2)/v(vdd)
 wrdata step.txt x1 phase
