@@ -1,4 +1,5 @@
-"""Model bench: int1's gain, loop bandwidth and noise and the capacitors at the corner, then the loop model."""
+"""Model bench: int1's gain, loop bandwidth, settling step and noise and the capacitors at the corner, then the
+loop model."""
 
 import math
 import re
@@ -162,7 +163,7 @@ def main():
         fc, margin = crossover(code)
         white, flicker, iq, gm, gate = inverter_noise(code, caps)
         step_time, step_x1, slewed_start, step_start = int1_step(code)
-    except (SimulationError, TrimError, MeasureError) as failure:
+    except (SimulationError, TrimError, MeasureError, ModelError) as failure:
         print(f"# model failed: {failure}")
         return 1
     measured = ["a1", "a2", "gain1_db", "cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "settle1", "linear1_fs",

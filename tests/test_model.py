@@ -208,7 +208,7 @@ def test_step_settling_known_answer(step):
     assert found.tau == pytest.approx(8e-9, rel=0.01)
     assert found.residual == pytest.approx(math.exp(-11), rel=0.03)
     assert found.kick == 1.0
-    assert found.linear_fs == pytest.approx(1.0, rel=0.02)
+    assert found.linear_fs == pytest.approx(1.0, rel=0.05)
     assert found.settle1 == pytest.approx(found.residual, rel=0.01)
 
     late = step_settling(*exponential_step(step, 8e-9, delay=10e-9), 100e-9, 88e-9)

@@ -469,8 +469,8 @@ def active_crossover(frequency, loop_db, slope_db_per_decade=-10.0):
 
 @dataclass(frozen=True)
 class Step:
-    """int1's settling on a step, in units of the step: residual at the end of the integrating phase,
-    tail time constant, slew rate and the largest step settled without slewing."""
+    """int1's settling on a step: 0.1 % time and tail time constant (s), residual at the end of the
+    integrating phase, slew rate (steps per second), kick (steps), and the model's linear1_fs and settle1."""
 
     t_settle: float
     tau: float
@@ -481,12 +481,13 @@ class Step:
     settle1: float
 
 
-def step_settling(time, x1, start, t_integrate, step_fs=1.0, slewed=None):
+def step_settling(time, x1, start, t_integrate, step_fs=1.0, slewed=None, grid=0.5e-9):
     """int1's step from `start` to the end of the record, whose last tenth gives the final value.
 
     The residual at t_integrate is extrapolated from the 0.1 % crossing along the tail between the 1 % and
     0.1 % crossings, since smaller errors sit at the transient's tolerance. The slew rate is the steepest
-    slope toward the final value, here or on the `slewed` record (time, x1, start) of a larger step. The
+    slope toward the final value on a grid of `grid` seconds, here or on the `slewed` record
+    (time, x1, start) of a larger step. The
     phase begins with a kick away from the final value, so the linear part settles from kick times the
     step: a step of step_fs settles without slewing up to linear_fs = step_fs slew tau / kick.
     settle1 is then chosen so that Params.residual1(step_fs) equals the residual read here.
@@ -523,17 +524,19 @@ def step_settling(time, x1, start, t_integrate, step_fs=1.0, slewed=None):
     else:
         residual = float(np.interp(t_integrate, t, error))
 
-    def steepest(t_record, x_record, sign):
-        return max(0.0, float(np.max(sign * np.diff(x_record) / np.diff(t_record))))
+    # slopes on a regular grid, so that the short steps ngspice takes at a clock edge make no spike
+    def steepest(t_record, x_record, begin):
+        sampled = np.interp(np.arange(begin, begin + t_integrate, grid), t_record, x_record)
+        return max(0.0, float(np.max(math.copysign(1.0, step) * np.diff(sampled)))) / grid
 
-    direction = math.copysign(1.0, step)
-    slew = steepest(t, x, direction) / abs(step)
+    slew = steepest(time, x1, start) / abs(step)
     if slewed is not None:
-        s_time, s_x1, s_start = (np.asarray(slewed[0], dtype=float), np.asarray(slewed[1], dtype=float), slewed[2])
-        window = (s_time >= s_start) & (s_time <= s_start + t_integrate)
-        slew = max(slew, steepest(s_time[window], s_x1[window], direction) / abs(step))
+        slew = max(slew, steepest(np.asarray(slewed[0], dtype=float), np.asarray(slewed[1], dtype=float),
+                                  slewed[2]) / abs(step))
     kick = max(1.0, float(np.max(error[t <= tau])))
     linear_fs = step_fs * slew * tau / kick
     ratio = step_fs / linear_fs
     settle1 = residual if ratio <= 1 else residual * ratio / math.exp(ratio - 1)
-    return Step(t_settle, tau, residual, slew, kick, linear_fs, min(settle1, 1 - 1e-12))
+    if not 0 <= settle1 < 1:
+        raise ModelError(f"a residual of {settle1:g} leaves no step settled in the phase")
+    return Step(t_settle, tau, residual, slew, kick, linear_fs, settle1)
