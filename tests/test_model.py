@@ -344,6 +344,12 @@ def test_lines_round_trip():
     assert Params.from_lines(Params().lines()) == Params()
 
 
+def test_lines_of_numpy_values_read_back():
+    params = Params(settle1=np.float64(2e-4), linear1_fs=np.float64(0.78), gmn1=np.float64(1.7e-4), osr=np.int64(128))
+    assert "np." not in params.lines()
+    assert Params.from_lines(params.lines()) == params
+
+
 def test_missing_line_fails():
     text = "".join(line + "\n" for line in Params().lines().splitlines() if not line.startswith("param_cs2 "))
     with pytest.raises(ModelError, match="cs2"):

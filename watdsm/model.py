@@ -231,8 +231,10 @@ class Params:
             value = getattr(self, field.name)
             if field.name == "ktc":
                 text.append(f"param_ktc = {int(value)}")
+            elif field.name == "osr":
+                text.append(f"param_osr = {int(value)}")
             else:
-                text.append(f"param_{field.name} = {value!r}")
+                text.append(f"param_{field.name} = {float(value)!r}")
         return "\n".join(text) + "\n"
 
 
@@ -539,4 +541,4 @@ def step_settling(time, x1, start, t_integrate, step_fs=1.0, slewed=None, grid=0
     settle1 = residual if ratio <= 1 else residual * ratio / math.exp(ratio - 1)
     if not 0 <= settle1 < 1:
         raise ModelError(f"a residual of {settle1:g} leaves no step settled in the phase")
-    return Step(t_settle, tau, residual, slew, kick, linear_fs, settle1)
+    return Step(t_settle, tau, residual, slew, kick, float(linear_fs), float(settle1))
