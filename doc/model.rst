@@ -11,9 +11,10 @@ to the comparator::
     y[n]    = a1 x1[n] + a2 x2[n] + u[n]
     v[n]    = sign(y[n] + offset + noise[n])
 
-Each state is clipped at its output range after the update. The loop starts from reset
-(x1 = x2 = 0). The noise sequences e1, e2 and the comparator's noise are Gaussian and drawn from one
-seeded generator, so a run repeats exactly.
+r[n] is the refresh noise of int1's gate batteries and eps the share of a step left unsettled, both
+described below. Each state is clipped at its output range after the update. The loop starts from
+reset (x1 = x2 = 0). The noise sequences e1, e2, r and the comparator's noise are Gaussian and drawn
+from one seeded generator, so a run repeats exactly.
 
 Loop quantities
 ---------------

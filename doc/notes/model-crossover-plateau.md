@@ -17,3 +17,10 @@ Fix: the model takes a crossover only where the loop gain falls through 0 dB at 
 steeper, and prints none at ss_cold. The settling residual now comes from a short transient of the
 1 FS step from a displaced output (benches/int1_step.sp), with slewing as a residual that grows with
 the step. The noise bandwidth is the larger of the active crossover and the step's tail.
+
+The first short step deck let the displaced output settle for a normal phase only, and read the
+harder step in 70.4 ns at ss_cold against 79.3 ns in the settle bench (scratch runs on the model
+bench's ss_cold netlist, commit 4d31450's circuits). Holding that phase 300 ns longer, as the settle
+bench does, gives 76.8 ns at 64 CPU-seconds. Five reset cycles instead of two gave 77.0 ns at
+107 CPU-seconds, so the deck keeps two. With the tail's 10.5 ns time constant, the 2.5 ns left
+leave the model's residual at ss_cold about 20 % low.
