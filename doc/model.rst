@@ -297,6 +297,63 @@ own.
    * - settle_residual_1fs, settle_residual_2fs
      - eps at steps of 1 and 2 FS
 
+Results of ``make model-corners`` at commit 65a0b5c, on the circuits of commit 4d31450 (int1
+extracted, the other blocks from their schematics), model. The CPU time is the user time of one
+model bench run at each corner (``signoff sim``, at most two runs side by side):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - peak SNDR, six-seed mean (dB)
+     - 83.1 at -1 dBFS
+     - 83.4 at -2 dBFS
+     - 82.4 at -1 dBFS
+   * - dynamic range (dB)
+     - 85.6
+     - 86.4
+     - 85.3
+   * - usable input range (dBFS)
+     - -85.6 to -1
+     - -86.4 to -1
+     - -85.3 to -1
+   * - kT/C of Cs1 and Ccm1 in band (dBFS^2)
+     - -94.5
+     - -95.6
+     - -94.1
+   * - refresh noise in band (dBFS^2)
+     - -92.6
+     - -93.7
+     - -92.1
+   * - active crossover in phi2
+     - 54.5 MHz, 103.2 degrees
+     - none (plateau)
+     - 57.1 MHz, 99.0 degrees
+   * - noise bandwidth (MHz)
+     - 85.6
+     - 23.9
+     - 89.7
+   * - short step: 0.1 % time, tail (ns)
+     - 54.3, 6.22
+     - 76.8, 10.47
+     - 50.9, 5.87
+   * - residual at 1 FS and 2 FS steps
+     - 4.4e-6, 8.0e-6
+     - 3.4e-4, 4.4e-4
+     - 1.8e-6, 3.0e-6
+   * - model bench CPU time (s)
+     - 100
+     - 108
+     - 92
+
+At -0.5 dBFS the loop overloads at every corner (67 to 72 dB). At ss_cold the short deck reads the
+harder step 2.5 ns sooner than the settle bench (76.8 against 79.3 ns), which leaves the residual
+there about 20 % low.
+
 Long runs
 ---------
 

@@ -12,6 +12,6 @@ of the refresh capacitor alone. The inverters' own white and 1/f noise also miss
 
 Fix: the model adds the batteries' error, filtered by the charge sharing, to int1's input through
 ((Cs1 + Ccm1) / Cs1), from the capacitors and the input devices' gm at the corner, and puts the
-factor on the inverters' noise. At tt (model bench, commit 3637579) the refresh noise is
+factor on the inverters' noise. At tt (`make model-corners`, commit 65a0b5c) the refresh noise is
 -92.6 dBFS^2 in band against -94.5 dBFS^2 for the kT/C of Cs1 and Ccm1, and the six-seed peak SNDR is
-83.4 dB.
+83.1 dB at -1 dBFS.
