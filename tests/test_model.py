@@ -136,7 +136,8 @@ def test_int2_scale_refers_noise_to_x1():
 # refresh noise of the gate batteries
 
 def refreshed(capacitor, **change):
-    """Both gates alike: gm equal, no gate capacitance, Cr = Cc, so each weight is 1/2 and a = 1/2."""
+    """Both gates alike: gm equal, no gate capacitance, Cr = Cc, so each weight is 1/2 and a = 1/2.
+    Cs1 of a megafarad leaves its own kT/C out, and k1 = 1.2 cancels FS = 1.2."""
     return Params(ktc=True, cs1=1e6, ccm1=0.2e6, full_scale=1.2, gmn1=1e-4, gmp1=1e-4, cgn1=0.0, cgp1=0.0,
                   ccn1=capacitor, ccp1=capacitor, crn1=capacitor, crp1=capacitor, **change)
 
