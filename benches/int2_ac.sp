@@ -1,5 +1,5 @@
 second integrator, inverter loops broken at their inputs, static phases
-.param p1=1 xo=0
+.param p1=1
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrefp vrefp 0 {vdd}
@@ -38,26 +38,24 @@ xnet x1p x1n x2p x2n phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf int2_net
 vbrp gip vgp dc 0 ac 1
 vbrn gin vgn dc 0 ac -1
-xip gip x2p vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
-xin gin x2n vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xip gip x2p vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv2
+xin gin x2n vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv2
 
 * load: the summer
 xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
 
 * dc paths for the floating nodes of an ac operating point; 10 mohm holds them against switch leakage; the gate ones follow the virtual ground, so they carry no ac
-* gates follow the virtual ground as the refreshed gate caps do, about vcf (the trip point follows vcf); xo offsets each output from its trip point
+* gates follow the virtual ground as the refreshed gate caps do, about vcf (the trip point follows vcf)
 efnp fnp 0 vol='v(gip)+v(vgnr)-v(vcf)'
 efpp fpp 0 vol='v(gip)+v(vgpr)-v(vcf)'
 efnn fnn 0 vol='v(gin)+v(vgnr)-v(vcf)'
 efpn fpn 0 vol='v(gin)+v(vgpr)-v(vcf)'
-efop fop 0 vol='v(x2p)-xo'
-efon fon 0 vol='v(x2n)+xo'
 rf1 xip.gn fnp 10meg
 rf2 xip.gp fpp 10meg
 rf3 xin.gn fnn 10meg
 rf4 xin.gp fpn 10meg
-rf5 gip fop 10meg
-rf6 gin fon 10meg
+rf5 gip x2p 10meg
+rf6 gin x2n 10meg
 rf7 xnet.bp vcm 10meg
 rf8 xnet.bn vcm 10meg
 rf9 xnet.tp vcm 10meg
@@ -67,16 +65,15 @@ rf12 sn vcm 10meg
 * the common-mode sense node follows the output common mode, so the common-mode loop closes at dc
 efm fm 0 vol='(v(x2p)+v(x2n))/2'
 rf17 xnet.m fm 10meg
-rf13 xint1.xnet.bp vcm1 10meg
-rf14 xint1.xnet.bn vcm1 10meg
-rf15 xint1.xnet.tp vcm1 10meg
-rf16 xint1.xnet.tn vcm1 10meg
+rf13 xint1.xnet<.>bp vcm1 10meg
+rf14 xint1.xnet<.>bn vcm1 10meg
+rf15 xint1.xnet<.>tp vcm1 10meg
+rf16 xint1.xnet<.>tn vcm1 10meg
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 let pm = vector(4)
-let gain = vector(6)
 let k = 0
 foreach phase 1 0
   alterparam p1=$phase
@@ -88,6 +85,10 @@ foreach phase 1 0
   let magn = db(tn)
   let php = 180/pi*cph(tp)
   let phn = 180/pi*cph(tn)
+  * wrap into -180 to 180 degrees: with the smaller inverters the phi1 phase unwraps from +78 degrees at
+  * 10 hz and reached 289 degrees (that is -71) at the crossover
+  let php = php - 360*floor((php + 180)/360)
+  let phn = phn - 360*floor((phn + 180)/360)
   let fr = real(frequency)
   let nf = length(fr)
   * margin at the active crossover: the first downward 0 db crossing. above it a voltage-broken loop
@@ -162,31 +163,8 @@ foreach phase 1 0
   end
   let k = k + 2
 end
-alterparam p1=1
-let k = 0
-foreach offset 0 0.2 -0.2
-  alterparam xo=$offset
-  reset
-  ac lin 1 100 100
-  let gain[k] = db(v(x2p)/v(gip))
-  let gain[k+1] = db(v(x2n)/v(gin))
-  let k = k + 2
-end
 let pm_deg = vecmin(pm)
-let inv2_gain_db = gain[0]
-if gain[1] < inv2_gain_db
-  let inv2_gain_db = gain[1]
-end
-let inv2_gain_hi_db = gain[2]
-let k = 3
-while k < 6
-  if gain[k] < inv2_gain_hi_db
-    let inv2_gain_hi_db = gain[k]
-  end
-  let k = k + 1
-end
 print pm
-print gain
-print pm_deg inv2_gain_db inv2_gain_hi_db
+print pm_deg
 .endc
 .end

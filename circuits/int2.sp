@@ -1,4 +1,4 @@
-.include inv.sp
+.include inv2.sp
 
 .subckt int2_net inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf
@@ -47,10 +47,10 @@ xo2 drain2 vcm os vss sg13_lv_nmos w=1u l=6u  $ as int1
 * 3 to 4 mv offset at ss, most of the output common mode's 5 mv band
 xo6 vcf vcm drain1 vss sg13_lv_nmos w=20u l=0.5u  $ wide: source 0.12 to 0.3 v under vcm, so the pair keeps 0.19 v
 xo7 od vcm drain2 vss sg13_lv_nmos w=20u l=0.5u  $ as xo6
-xo3 os vbns vss vss sg13_lv_nmos w=2u l=2u  $ as int1: one transconductor size serves both loops
+xo3 os vbns vss vss sg13_lv_nmos w=2u l=5u  $ 1.3 ua at tt, half of int1's tail: vcf carries a quarter of int1's caps
 xo4 od od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ as int1
 xo5 vcf od vdd vdd sg13_lv_pmos w=2.4u l=10u  $ as int1
-xch vcf vss cap_cmim w=11.5u l=11.5u  $ ch = 0.2 pf, with 1.6 pf of the inverters' refresh caps in phi2
+xch vcf vss cap_cmim w=5.8u l=5.8u  $ ch = 50 ff, with 0.4 pf of the inverters' refresh caps in phi2 (a quarter of int1's)
 xm13 vcf vcm rst rstb vdd vss tgate wn=0.3u wp=0.6u  $ presets the hold cap to vcm during reset
 
 * wire and plate loads
@@ -60,9 +60,9 @@ xw3 outp vss cparasitic c=40f  $ assumed: 5% bottom plate of ci2 plus wire to th
 xw4 outn vss cparasitic c=40f
 xw5 vgp vss cparasitic c=5f  $ assumed: top-plate fringe and wire
 xw6 vgn vss cparasitic c=5f
-* the inverters' own loads, which inv no longer carries; their 3 to 4 ff on the gates have no net here
-xw7 vgp vss cparasitic c=15f  $ assumed: 5% bottom-plate parasitic of ccn and ccp plus wire
-xw8 vgn vss cparasitic c=15f
+* the inverters' own loads, which inv2 does not carry; their 1 ff on the gates has no net here
+xw7 vgp vss cparasitic c=7f  $ assumed: 5% bottom-plate parasitic of ccn and ccp plus wire
+xw8 vgn vss cparasitic c=7f
 xw9 outp vss cparasitic c=5f  $ assumed: drain wiring of the two cascodes
 xw10 outn vss cparasitic c=5f
 .ends
@@ -72,6 +72,6 @@ xw10 outn vss cparasitic c=5f
 xnet inp inn outp outn phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss vgp vgn vcf int2_net
 * the inverters' vcm port is the loop's output vcf
-xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
-xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv
+xip vgp outp vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv2
+xin vgn outn vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd vss inv2
 .ends
