@@ -106,7 +106,6 @@ reset
 op
 let int2_current_ua = -1e6*i(vdd2)
 let int2_vcf_mv = 1000*(v(xint2.vcf) - v(vcm))
-let int2_trip_diff_mv = 1000*(v(xint2.vgp) - v(xint2.vgn))
-print int2_current_ua int2_vcf_mv int2_trip_diff_mv
+print int2_current_ua int2_vcf_mv
 .endc
 .end

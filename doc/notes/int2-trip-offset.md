@@ -10,3 +10,7 @@ common-mode loop settles on that trip point.
 
 Fix: int2 uses int1's inverter (8 uA, about 10 uA more from VDD). Its bridge caps went from 30 to
 60 fF. stab2 at tt: 5 cycles, ending 3.7 mV from VDD/2.
+
+Later: with the integrating CMFB on vcf, int2 again has a quarter-size inverter, in 2 um fingers, and
+the loop takes up the narrow fingers' shift by holding vcf about 21 mV below VCM (see "int2: the
+quarter-size inverter and its common-mode loop").
