@@ -52,3 +52,10 @@ int2_cm_stability_ss_hot.
 | ss, 1.14 V, 85 C | 107.9 | 12 | 0.76 | 0.084 | 1.26 | 54.5 | 5.10 | -23.1 |
 
 Before, on the parent commit at tt: 125.0 degrees, 9 cycles, 1.18 mV, 18.5 uA.
+
+The planted fault that swaps the transconductor's inputs, applied by hand to a copy of commit ac600ff,
+read cm_settle_cycles 999, pm_deg -999 and cm_leak_mv 600 at tt (`make bench BENCH=stab2 CORNER=tt`
+there), so int2_cm_stability still catches it.
+
+`signoff sim signoff/watdsm.toml dcmean --corner tt --samples 0 --at dc_fs=0.0` on commit ac600ff
+(schematic, int1 extracted): err_fs 0, agree_fs 0, p_uw 89.66 against 106.5 before, 541 CPU-s, no retry.
