@@ -7,7 +7,7 @@ import shutil
 import sys
 
 from spice import (ROOT, SimulationError, TrimError, FOLDER, TEMP, VDD, bench_body, capacitors, code_params, deck,
-                   finish, int1_gain, start, trimmed_code)
+                   finish, int1_gain, int2_gain, start, trimmed_code)
 from watdsm.bitstream import (MeasureError, crossings, dout_bits, largest_droop, mean_power, read_table,
                               triangular_mean)
 from watdsm.model import ModelError, Params, dc_mean
@@ -50,13 +50,14 @@ def model_mean(uin, vrefp, code):
     """The model's mean at this input from this corner's op and ac runs: int1's gain and trip points and the
     capacitors; the rest of the loop ideal and noiseless, as the transient is."""
     gain_db, trip_mv = int1_gain(code)
+    gain2_db, _ = int2_gain(code)
     caps = capacitors(code)
     trip = trip_mv * 1e-3
-    params = Params(full_scale=vrefp, temp=TEMP, gain1_db=gain_db, gain2_db=gain_db, ktc=False,
+    params = Params(full_scale=vrefp, temp=TEMP, gain1_db=gain_db, gain2_db=gain2_db, ktc=False,
                     cs1=caps["cs1"], ci1=caps["ci1"], ccm1=caps["ccm1"], cs2=caps["cs2"], ci2=caps["ci2"],
                     ccm2=caps["ccm2"], offset1_fs=trip * (caps["cs1"] + caps["ccm1"]) / caps["cs1"] / vrefp)
-    print("# model: measured here gain1_db, offset1_fs (int1's trip points), cs1, ci1, ccm1, cs2, ci2, ccm2; "
-          "nominal gain2_db (int1's), settling complete, no noise, comparator offset 0, swings unbounded")
+    print("# model: measured here gain1_db, gain2_db, offset1_fs (int1's trip points), cs1, ci1, ccm1, cs2, ci2, "
+          "ccm2; settling complete, no noise, comparator offset 0, swings unbounded")
     return dc_mean(params, uin, skip=MODEL_SKIP, count=128)
 
 

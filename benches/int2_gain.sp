@@ -106,6 +106,7 @@ reset
 op
 let int2_current_ua = -1e6*i(vdd2)
 let int2_vcf_mv = 1000*(v(xint2.vcf) - v(vcm))
-print int2_current_ua int2_vcf_mv
+let inv2_iq_ua = 1e6*abs(@n.xint2.xip.xps.nsg13_lv_pmos[ids])
+print int2_current_ua int2_vcf_mv inv2_iq_ua
 .endc
 .end

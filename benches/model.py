@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from spice import (FOLDER, ROOT, STACK, TEMP, VDD, SimulationError, TrimError, bench_body, code_params, figure,
-                   int1_gain, simulate, stack_devices, trimmed_code, values)
+                   int1_gain, int2_gain, simulate, stack_devices, trimmed_code, values)
 from watdsm.bitstream import MeasureError, crossings, read_table
 from watdsm.model import (BOLTZMANN, KELVIN, PEAK_LEVELS, SEEDS, USABLE_MARGIN_DB, ModelError, Params,
                           active_crossover, dynamic_range, level_sndr, peak_of, peak_sndr, step_settling, usable_top)
@@ -160,13 +160,14 @@ def main():
         caps = capacitors(code)
         ratio_x1, ratio_x2 = summer(code)
         gain_db, trip_mv = int1_gain(code)
+        gain2_db, iq2 = int2_gain(code)
         fc, margin = crossover(code)
         white, flicker, iq, gm, gate = inverter_noise(code, caps)
         step_time, step_x1, slewed_start, step_start = int1_step(code)
     except (SimulationError, TrimError, MeasureError, ModelError) as failure:
         print(f"# model failed: {failure}")
         return 1
-    measured = ["a1", "a2", "gain1_db", "cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "settle1", "linear1_fs",
+    measured = ["a1", "a2", "gain1_db", "gain2_db", "cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "settle1", "linear1_fs",
                 "inv1_density", "inv1_flicker", "inv1_ugb", "comp_noise_fs", "gmn1", "gmp1", "ccn1", "ccp1", "cgn1",
                 "cgp1", "crn1", "crp1"]
 
@@ -176,9 +177,6 @@ def main():
     beta2 = caps["ci2"] / (caps["ci2"] + caps["cs2"] + caps["ccm2"] + parasitic / 3)
     scale1 = caps["cs1"] / caps["ci1"]
     scale2 = caps["cs2"] / caps["ci2"]
-
-    # int2 has no gain reading of its own: int1's stands in for it
-    gain2_db = gain_db
 
     try:
         step_fs = abs(step_x1[-1] - np.interp(step_start, step_time, step_x1)) / (VDD * scale1)
@@ -195,7 +193,7 @@ def main():
             settle1=step.settle1, linear1_fs=step.linear_fs,
             swing1_fs=2 * SWING_SIDE / (VDD * scale1), swing2_fs=2 * SWING_SIDE / (VDD * scale1 * scale2),
             inv1_density=white, inv1_flicker=flicker, inv1_ugb=closed_loop / beta1, beta1=beta1,
-            inv2_density=white * IQ_TARGET / 3e-6, inv2_ugb=closed_loop / beta1, beta2=beta2, int2_scale=scale1,
+            inv2_density=white * iq / iq2, inv2_ugb=closed_loop / beta1, beta2=beta2, int2_scale=scale1,
             comp_offset_fs=0.0, comp_noise_fs=comparator_noise(caps),
             gmn1=gm["n"], gmp1=gm["p"], ccn1=caps["ccn"], ccp1=caps["ccp"], cgn1=gate["n"], cgp1=gate["p"],
             crn1=caps["crn"], crp1=caps["crp"])
@@ -222,6 +220,7 @@ def main():
     print(f"ktc_noise_dbfs2 = {10 * math.log10(params.ktc1_fs2):.2f}")
     print(f"refresh_noise_dbfs2 = {10 * math.log10(params.refresh1_fs2):.2f}")
     print(f"iq_reset_ua = {iq * 1e6:.3f}")
+    print(f"inv2_iq_ua = {iq2 * 1e6:.3f}")
     if fc is None:
         print("# int1's phi2 loop gain meets 0 dB only on its feed-through plateau: no active crossover")
     else:
@@ -243,7 +242,8 @@ def main():
     print(f"# measured at this corner: {', '.join(measured)}; the inverter noise is an estimate from .noise")
     print(f"# usable input range: -{dr:.1f} dBFS up to the highest level whose seed-mean SNDR stays within "
           f"{USABLE_MARGIN_DB:g} dB of the peak, level by level from the peak")
-    print("# nominal: gain2_db (int1's), inv2_density (int1's scaled by the current), "
+    print("# scaled: inv2_density (int1's by the two inverters' currents); "
+          "nominal: "
           "comp_offset_fs (no mismatch at a corner), the parasitic 0.1 pf on each virtual ground, the swings, "
           f"the integrating time {T_INTEGRATE * 1e9:.0f} ns")
     return 0

@@ -253,6 +253,12 @@ def int1_gain(code):
     return figure(found, "inv_gain_db", "int1_gain"), figure(found, "trip_diff_mv", "int1_gain")
 
 
+def int2_gain(code):
+    """int2's inverter gain, the worse of the two, and one inverter's current in A."""
+    found = values(simulate("int2_gain", bench_body("int2_gain"), params=code_params(code)))
+    return figure(found, "inv2_gain_db", "int2_gain"), figure(found, "inv2_iq_ua", "int2_gain") * 1e-6
+
+
 def bench_body(name):
     return (ROOT / "benches" / f"{name}.sp").read_text()
 
