@@ -10,7 +10,7 @@ vt2 trim2 0 {trim2*vdd}
 vt3 trim3 0 {trim3*vdd}
 vimon imon 0 {vdd/2}
 xbias en trim0 trim1 trim2 trim3 imon bias_ok vgnr vgpr vbns vbps vbnc vbpc vdd vss bias
-xvcm en vcm vdd vss vcm
+xvcm en rst vcm vcms vdd vss vcm
 
 * phases held in the phi1 (p1 = 1) or phi2 (p1 = 0) configuration; v = +1 in phi2
 vp1 phi1 0 {p1*vdd}
@@ -41,7 +41,7 @@ xin gin x1n vgnr vgpr vcf vbns vbps vbnc vbpc phi2 phi2b phi1 phi1b rst rstb vdd
 vcm2 vcm2 0 {vdd/2}
 xint2 x1p x1n x2p x2n phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 + hi vss vgnr vgpr vbns vbps vbnc vbpc vcm2 vdd vss int2
-xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
+xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcms vdd vss summer
 
 * dc paths for the floating nodes of an ac operating point; 10 mohm holds them against switch leakage; the gate ones follow the virtual ground, so they carry no ac
 * gates follow the virtual ground as the refreshed gate caps do, about vcf (the trip point follows vcf)

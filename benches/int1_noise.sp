@@ -9,7 +9,7 @@ vt2 trim2 0 {trim2*vdd}
 vt3 trim3 0 {trim3*vdd}
 vimon imon 0 {vdd/2}
 xbias en trim0 trim1 trim2 trim3 imon bias_ok vgnr vgpr vbns vbps vbnc vbpc vdd vss bias
-xvcm en vcm vdd vss vcm
+xvcm en rst vcm vcms vdd vss vcm
 
 * phi2 with the reset on: each inverter's input held at vcm and its output tied to its virtual ground, the
 * only state whose operating point the loop defines
@@ -35,7 +35,7 @@ xi vinp vinn vrefp x1p x1n dacp dacpb dacn dacnb phi1 phi1b phi1 phi1b phi2 phi2
 vcm2 vcm2 0 {vdd/2}
 xint2 x1p x1n x2p x2n phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 + hi vss vgnr vgpr vbns vbps vbnc vbpc vcm2 vdd vss int2
-xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
+xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcms vdd vss summer
 
 * nodes that only capacitors hold in this state
 rf1 xi.xnet<.>bp vcm 10meg

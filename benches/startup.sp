@@ -1,4 +1,4 @@
-startup bench: bias, vcm and int1 in reset, from a supply ramp and from en rising
+startup bench: bias, vcm and int1 in reset, from a supply ramp and from en rising; then copy b clocked with the summer and comparator
 
 .param tramp=1u ten=1u
 
@@ -12,7 +12,7 @@ rt0a 0 t0a 1k
 rima ina ima 1k
 eina ina 0 sa 0 0.5
 xba ena t0a t0a t0a t3a ima oka vgnra vgpra vbnsa vbpsa vbnca vbpca sa 0 bias
-xva ena vcma sva 0 vcm
+xva ena hia vcma vcmsa sva 0 vcm
 rinpa ina inpa 1k
 rinna ina inna 1k
 rrefa sa refpa 1k
@@ -32,7 +32,7 @@ rt0b 0 t0b 1k
 vimb imb 0 {vdd/2}
 einb inb 0 sb 0 0.5
 xbb enb t0b t0b t0b t3b imb okb vgnrb vgprb vbnsb vbpsb vbncb vbpcb sb 0 bias
-xvb enb vcmb svb 0 vcm
+xvb enb rstc vcmb vcmsb svb 0 vcm
 rinpb inb inpb 1k
 rinnb inb innb 1k
 rrefb sb refpb 1k
@@ -70,6 +70,23 @@ rc14 rstbs rstbc 200
 xib inpb innb refpb outpb outnb dp dpb dn dnb p1 p1b p1d p1db p2 p2b p2d p2db rstc rstbc
 + vgnrb vgprb vbnsb vbpsb vbncb vbpcb vcmb sib 0 int1
 
+* summer and comparator on copy b, for the kickback into vcms; x2 held at mid-supply through 1 kohm,
+* the comparator on its own supply so that iq_clocked_ua stays int1's
+vdcb scb 0 {vdd}
+rc15 p1bs phic 200
+rx2p inb x2pb 1k
+rx2n inb x2nb 1k
+xsb outpb outnb x2pb x2nb inpb innb spb snb p1 p1b p2 p2b vcmsb scb 0 summer
+xcb spb snb phic p2d rstbc qc qbc validc dcp dcpb dcn dcnb scb 0 comparator
+xlc1 qc 0 cparasitic c=10f
+xlc2 qbc 0 cparasitic c=10f
+xlc3 validc 0 cparasitic c=10f
+xlc4 dcp 0 cparasitic c=20f
+xlc5 dcpb 0 cparasitic c=20f
+xlc6 dcn 0 cparasitic c=20f
+xlc7 dcnb 0 cparasitic c=20f
+.ic v(qc)=0 v(qbc)={vdd}
+
 * int2 on the bias lines: two inverters as int1's and its cmfb tail, in reset
 xla1 vbpsa 0 cparasitic c=100f  $ estimate: two 24u starving gates, 50 ff each
 xla2 vbnsa 0 cparasitic c=70f  $ estimate: two 8u starving gates (20 ff) and the cmfb tail (up to 30 ff)
@@ -88,7 +105,8 @@ xlb6 vbpcb 0 cparasitic c=120f
 
 .control
 set num_threads=1
-save i(vdia) i(vdib) v(vcma) v(vcmb) v(oka) v(okb) v(sb) i(vsb) i(vcmb) i(vimb)
+save i(vdia) i(vdib) v(vcma) v(vcmb) v(vcmsa) v(vcmsb) v(oka) v(okb) v(sb) i(vsb) i(vcmb) i(vimb)
+save @n.xvb.xsn.nsg13_lv_nmos[ids] @n.xvb.xssn.nsg13_lv_nmos[ids]
 save v(vgnrb) v(vgprb) v(vbnsb) v(vbpsb) v(vbncb) v(vbpcb)
 * 1 ns maximum step: at tt (circuits of 121dada) t_start_us read 2.0235, against 2.0234 with 0.5 ns;
 * longer steps delay the start from the supply ramp (2.5 ns: 2.0285, 5 ns: 2.0500, 20 ns: 2.0881).
@@ -104,19 +122,27 @@ meas tran vcma_end avg v(vcma) from=8u to=10u
 meas tran vcmb_end avg v(vcmb) from=8u to=10u
 let ea = abs(ia - ia_end) - 0.1*ia_end
 let eb = abs(ib - ib_end) - 0.1*ib_end
+meas tran vcmsa_end avg v(vcmsa) from=8u to=10u
+meas tran vcmsb_end avg v(vcmsb) from=8u to=10u
 let ca = abs(v(vcma) - vcma_end) - 0.01*vcma_end
 let cb = abs(v(vcmb) - vcmb_end) - 0.01*vcmb_end
+let csa = abs(v(vcmsa) - vcmsa_end) - 0.01*vcmsa_end
+let csb = abs(v(vcmsb) - vcmsb_end) - 0.01*vcmsb_end
 * a failed time measure keeps its -1, and its figure the failing sentinel 999
 let ta = -1
 let tb = -1
 let tca = -1
 let tcb = -1
+let tcsa = -1
+let tcsb = -1
 let toka = -1
 let tokb = -1
 meas tran ta when ea=0 cross=last
 meas tran tb when eb=0 cross=last
 meas tran tca when ca=0 cross=last
 meas tran tcb when cb=0 cross=last
+meas tran tcsa when csa=0 cross=last
+meas tran tcsb when csb=0 cross=last
 meas tran toka when v(oka)=0.6 rise=last
 meas tran tokb when v(okb)=0.6 rise=last
 meas tran okb_off max v(okb) from=0 to=0.9u
@@ -132,39 +158,72 @@ meas tran vsup avg v(sb) from=8u to=10u
 let t_start_us = 999
 let vcm_settle_us = 999
 let ok_delay_us = 999
+let vcms_settle_us = 999
 if (ta > 0) & (tb > 0)
   let t_start_us = 1e6*max(ta, tb - 1u)
 end
 if (tca > 0) & (tcb > 0)
   let vcm_settle_us = 1e6*max(tca, tcb - 1u)
 end
+if (tcsa > 0) & (tcsb > 0)
+  let vcms_settle_us = 1e6*max(tcsa, tcsb - 1u)
+end
 if (toka > 0) & (tokb > 0) & (okb_off < 0.1)
   let ok_delay_us = 1e6*max(toka, tokb - 1u)
 end
 let iq_ua = 1e6*ib_end/2
 let ibias_ua = -1e6*ibias
-let ivcm_ua = -1e6*ivcm
+let ivcm_reset_ua = -1e6*ivcm
 let imon_ua = -1e6*imon
 let ioff_na = -1e9*(ioff + ioffv)
 let vcm_err_mv = 1e3*(vcmb_end - 0.5*vsup)
-print t_start_us vcm_settle_us ok_delay_us iq_ua ibias_ua ivcm_ua imon_ua vcm_err_mv ioff_na
+print t_start_us vcm_settle_us vcms_settle_us ok_delay_us iq_ua ibias_ua ivcm_reset_ua imon_ua vcm_err_mv ioff_na
 
 alterparam tc=3.5u
 reset
 * 5 ns maximum step: at tt (121dada) ripple_mv read 1.0420 and iq_clocked_ua 8.1416, against 1.0411 and
 * 8.1390 with 0.25 ns
-tran 0.5n 5.5u 0 5n
+* run on to 7.5 us so that vcm and vcms, released from the reset boost at 4 us, have settled for the
+* last four cycles
+tran 0.5n 7.5u 0 5n
 meas tran rip_vgnr pp v(vgnrb) from=4.5u to=5.5u
 meas tran rip_vgpr pp v(vgprb) from=4.5u to=5.5u
 meas tran rip_vbns pp v(vbnsb) from=4.5u to=5.5u
 meas tran rip_vbps pp v(vbpsb) from=4.5u to=5.5u
 meas tran rip_vbnc pp v(vbncb) from=4.5u to=5.5u
 meas tran rip_vbpc pp v(vbpcb) from=4.5u to=5.5u
-meas tran rip_vcm pp v(vcmb) from=4.5u to=5.5u
 meas tran iclk avg i(vdib) from=4.5u to=5.5u
+let tw = 7.5u - 4*195.3125n
+meas tran ivcmr avg i(vcmb) from=$&tw to=7.5u
+meas tran ivmain avg @n.xvb.xsn.nsg13_lv_nmos[ids] from=$&tw to=7.5u
+meas tran ivsum avg @n.xvb.xssn.nsg13_lv_nmos[ids] from=$&tw to=7.5u
+meas tran vcmr avg v(vcmb) from=$&tw to=7.5u
+meas tran vcmsr avg v(vcmsb) from=$&tw to=7.5u
+meas tran vsupr avg v(sb) from=$&tw to=7.5u
+* ripple: the largest peak-to-peak within one cycle over the last four
+let rip_vcm = 0
+let rip_vcms = 0
+let k = 1
+while k <= 4
+  let tw0 = 7.5u - k*195.3125n
+  let tw1 = tw0 + 195.3125n
+  let pv = 999
+  let ps = 999
+  meas tran pv pp v(vcmb) from=$&tw0 to=$&tw1
+  meas tran ps pp v(vcmsb) from=$&tw0 to=$&tw1
+  let rip_vcm = max(rip_vcm, pv)
+  let rip_vcms = max(rip_vcms, ps)
+  let k = k + 1
+end
 let ripple_mv = 1e3*max(max(max(rip_vgnr, rip_vgpr), max(rip_vbns, rip_vbps)), max(rip_vbnc, rip_vbpc))
 let vcm_ripple_mv = 1e3*rip_vcm
+let vcms_ripple_mv = 1e3*rip_vcms
 let iq_clocked_ua = -1e6*iclk/2
-print ripple_mv vcm_ripple_mv iq_clocked_ua
+let ivcm_ua = -1e6*ivcmr
+let ivcm_main_ua = 1e6*ivmain
+let ivcms_ua = 1e6*ivsum
+let vcm_run_err_mv = 1e3*(vcmr - 0.5*vsupr)
+let vcms_err_mv = 1e3*(vcmsr - 0.5*vsupr)
+print ripple_mv vcm_ripple_mv vcms_ripple_mv iq_clocked_ua ivcm_ua ivcm_main_ua ivcms_ua vcm_run_err_mv vcms_err_mv
 .endc
 .end

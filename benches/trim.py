@@ -34,7 +34,7 @@ xb en trim0 trim1 trim2 trim3 imon ok vgnr vgpr vbns vbps vbnc vbpc vdd 0 bias
 
 INT1 = """
 vdi vddi 0 {vdd}
-xv en vcm vdd 0 vcm
+xv en hi vcm vcms vdd 0 vcm
 ein in 0 vdd 0 0.5
 rinp in inp 1k
 rinn in inn 1k
