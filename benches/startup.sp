@@ -101,7 +101,9 @@ xlb4 vgprb 0 cparasitic c=1.8p
 xlb5 vbncb 0 cparasitic c=40f
 xlb6 vbpcb 0 cparasitic c=120f
 
-.option method=gear reltol=1e-4
+* rshunt: 1 tohm from every node gives the summer's floating top plates, open in phi1, a defined
+* operating point; 1 pa at 1 v is far under any current measured here
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1
@@ -152,6 +154,9 @@ meas tran vcm_off max v(vcmb) from=0.5u to=0.9u
 meas tran ibias avg i(vsb) from=8u to=10u
 meas tran ivcm avg i(vcmb) from=8u to=10u
 meas tran imon avg i(vimb) from=8u to=10u
+* each divider's current through its bottom switch, the same in reset and running
+meas tran ivmain avg @n.xvb.xsn.nsg13_lv_nmos[ids] from=8u to=10u
+meas tran ivsum avg @n.xvb.xssn.nsg13_lv_nmos[ids] from=8u to=10u
 meas tran vsup avg v(sb) from=8u to=10u
 
 
@@ -174,10 +179,13 @@ end
 let iq_ua = 1e6*ib_end/2
 let ibias_ua = -1e6*ibias
 let ivcm_reset_ua = -1e6*ivcm
+let ivcm_main_ua = 1e6*ivmain
+let ivcms_ua = 1e6*ivsum
 let imon_ua = -1e6*imon
 let ioff_na = -1e9*(ioff + ioffv)
 let vcm_err_mv = 1e3*(vcmb_end - 0.5*vsup)
-print t_start_us vcm_settle_us vcms_settle_us ok_delay_us iq_ua ibias_ua ivcm_reset_ua imon_ua vcm_err_mv ioff_na
+print t_start_us vcm_settle_us vcms_settle_us ok_delay_us iq_ua ibias_ua ivcm_reset_ua ivcm_main_ua ivcms_ua imon_ua
+print vcm_err_mv ioff_na
 
 alterparam tc=3.5u
 reset
@@ -195,8 +203,6 @@ meas tran rip_vbpc pp v(vbpcb) from=4.5u to=5.5u
 meas tran iclk avg i(vdib) from=4.5u to=5.5u
 let tw = 7.5u - 4*195.3125n
 meas tran ivcmr avg i(vcmb) from=$&tw to=7.5u
-meas tran ivmain avg @n.xvb.xsn.nsg13_lv_nmos[ids] from=$&tw to=7.5u
-meas tran ivsum avg @n.xvb.xssn.nsg13_lv_nmos[ids] from=$&tw to=7.5u
 meas tran vcmr avg v(vcmb) from=$&tw to=7.5u
 meas tran vcmsr avg v(vcmsb) from=$&tw to=7.5u
 meas tran vsupr avg v(sb) from=$&tw to=7.5u
@@ -220,10 +226,8 @@ let vcm_ripple_mv = 1e3*rip_vcm
 let vcms_ripple_mv = 1e3*rip_vcms
 let iq_clocked_ua = -1e6*iclk/2
 let ivcm_ua = -1e6*ivcmr
-let ivcm_main_ua = 1e6*ivmain
-let ivcms_ua = 1e6*ivsum
 let vcm_run_err_mv = 1e3*(vcmr - 0.5*vsupr)
 let vcms_err_mv = 1e3*(vcmsr - 0.5*vsupr)
-print ripple_mv vcm_ripple_mv vcms_ripple_mv iq_clocked_ua ivcm_ua ivcm_main_ua ivcms_ua vcm_run_err_mv vcms_err_mv
+print ripple_mv vcm_ripple_mv vcms_ripple_mv iq_clocked_ua ivcm_ua vcm_run_err_mv vcms_err_mv
 .endc
 .end
