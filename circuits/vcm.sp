@@ -14,13 +14,13 @@ xbi1 boost boostb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xbi2 boost boostb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * divider
-* 120 kohm a side, 5 ua: 10 na a side drawn from the integrators' virtual grounds, carried by ccm, moves vcm
-* by 1.3 mv, which the integrators' output common mode takes whole
-xsp top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ ~0.6 kohm, matched to the nmos switch: < 0.5 mv of offset
-xrt1 top t1 vss rppd w=0.5u l=116.5u
-xrt2 t1 out vss rppd w=0.5u l=116.5u
-xrb1 out b1 vss rppd w=0.5u l=116.5u
-xrb2 b1 bot vss rppd w=0.5u l=116.5u
+* 60 kohm a side, 10 ua: current that ccm draws from vcm moves vcm and with it the integrators' output
+* common mode; at 5 ua the common-mode bench's leak put int1's output 5.7 mv off mid-supply at ss_cold
+xsp top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ ~0.6 kohm, matched to the nmos switch: < 0.1 mv of offset
+xrt1 top t1 vss rppd w=0.5u l=58.1u
+xrt2 t1 out vss rppd w=0.5u l=58.1u
+xrb1 out b1 vss rppd w=0.5u l=58.1u
+xrb2 b1 bot vss rppd w=0.5u l=58.1u
 xsn bot en vss vss sg13_lv_nmos w=1.3u l=0.13u
 
 * reset boost
@@ -43,6 +43,6 @@ xssn sbot en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtie outs out boost boostb vdd vss tgate wn=1u wp=2u  $ in reset outs follows the boosted vcm
 
 * decoupling
-xc out vss cap_cmim w=44.7u l=44.7u  $ 3 pf: 0.2 us with the divider, under 1 mv of step a cycle from ccm
+xc out vss cap_cmim w=44.7u l=44.7u  $ 3 pf: 0.1 us with the divider, under 1 mv of step a cycle from ccm
 xcs outs vss cap_cmim w=44.7u l=44.7u  $ 3 pf: kickback steps of about 5 mv, common to both comparator inputs
 .ends
