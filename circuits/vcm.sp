@@ -14,8 +14,8 @@ xbi1 boost boostb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xbi2 boost boostb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * divider
-* 60 kohm a side, 10 ua: current that ccm draws from vcm moves vcm and with it the integrators' output
-* common mode; at 5 ua the common-mode bench's leak put int1's output 5.7 mv off mid-supply at ss_cold
+* 60 kohm a side, 10 ua. the charge that ccm draws from vcm moves vcm, and the integrators' output common
+* mode with it. at 5 ua the common-mode bench's leak put int1's output 5.7 mv off mid-supply at ss_cold
 xsp top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ ~0.6 kohm, matched to the nmos switch: < 0.1 mv of offset
 xrt1 top t1 vss rppd w=0.5u l=58.1u
 xrt2 t1 out vss rppd w=0.5u l=58.1u
@@ -24,15 +24,15 @@ xrb2 b1 bot vss rppd w=0.5u l=58.1u
 xsn bot en vss vss sg13_lv_nmos w=1.3u l=0.13u
 
 * reset boost
-* holds vcm while the integrators are in reset: each preset inverter puts its nmos and pmos current
-* difference into vcm, up to 0.3 ua at ss_cold in steady state and far more while the bias starts
+* holds vcm while the integrators are in reset. each preset inverter puts the difference of its nmos and
+* pmos currents into vcm, up to 0.3 ua at ss_cold in steady state and far more while the bias starts
 xbsp btop boostb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2  $ ~0.2 kohm, matched to the nmos switch
 xbrt btop out vss rppd w=0.5u l=58u  $ 30 kohm a side, 20 ua, only in reset
 xbrb out bbot vss rppd w=0.5u l=58u
 xbsn bbot boost vss vss sg13_lv_nmos w=4u l=0.13u
 
 * summer reset node
-* rhigh 600 kohm a side, 1 ua: the comparator's kickback, about 14 fc a cycle, shifts only the
+* rhigh, 600 kohm a side, 1 ua. the comparator's kickback, about 0.1 ua on average, shifts only the
 * comparator's input common mode
 xssp stop enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xsrt1 stop s1 vss rhigh w=0.5u l=101.4u

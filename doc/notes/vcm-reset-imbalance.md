@@ -16,3 +16,7 @@ ended 5 mV from VDD/2, on the edge of the common-mode rows. The switched loads d
 average, and the comparator's kickback, dumped into VCM at each summer reset, adds about 0.1 uA in the
 whole modulator. The divider is now 2 x 30 kOhm all the time (20 uA, 24 uW at 1.2 V, within the power
 limit); the booster and its rst pin are gone.
+
+Later the summer's resets moved to a node of their own, which takes the kickback off VCM. The boost
+came back with it, 20 uA in reset only, beside a main divider of 10 uA (*VCM: the summer's resets on a
+node of their own*).
