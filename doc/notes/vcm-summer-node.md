@@ -1,35 +1,47 @@
 # VCM: the summer's resets on a node of their own
 
 The main divider used to draw 20 uA because the summer's resets dumped the comparator's kickback into
-VCM. The summer's top- and bottom-plate resets now go to vcms, a second output of the vcm block, and
-the main divider runs at 5 uA.
+VCM. The summer's top- and bottom-plate resets now go to vcms, a second output of the vcm block. The
+main divider runs at 10 uA, and a boost of 20 uA holds VCM only while the integrators are in reset.
 
 | Port | Use |
 |---|---|
 | en | both dividers on |
-| rst | the integrators' reset (int_rst); boosts VCM and ties vcms to it |
-| out | VCM: integrator reset, common-mode loop references, Ccm and int2's sampling caps |
-| outs | vcms: the summer's resets, and through the summer the comparator's input common mode |
+| rst | the integrators' reset (int_rst), which turns the boost on and ties vcms to VCM |
+| out | VCM for the integrator reset, the common-mode loops' references, Ccm and int2's sampling caps |
+| outs | vcms for the summer's resets, and through them the comparator's input common mode |
 
 | Part | Size | Reason |
 |---|---|---|
-| main divider | 4 x rppd 0.5 x 116.5 um, 2 x 120 kOhm, 5.0 uA | 60 kOhm source: the 22 nA that the common-mode bench draws through Ccm moves VCM by 1.3 mV |
+| main divider | 4 x rppd 0.5 x 58.1 um, 2 x 60 kOhm, 10 uA | a 30 kOhm source keeps the common-mode rows' margin at ss_cold |
 | reset boost | 2 x rppd 0.5 x 58 um, 2 x 30 kOhm, 20 uA in reset only | the preset inverters put their current difference into VCM, 0.3 uA at ss_cold in steady state and far more while the bias starts |
 | vcms divider | 4 x rhigh 0.5 x 101.4 um, 2 x 600 kOhm, 0.9 uA | the kickback, about 0.1 uA, moves only the comparator's input common mode |
-| tie | tgate 1u/2u on the boost | in reset vcms settles with VCM |
-| decoupling | 2 x cap_cmim 44.7 x 44.7 um, 3 pF each | VCM 0.2 us with its divider; vcms steps of about 7 mV a cycle |
+| tie | tgate 1u/2u, on in reset | vcms settles with VCM at start-up |
+| decoupling | 2 x cap_cmim 44.7 x 44.7 um, 3 pF each | VCM ripple 0.35 mV, vcms 6.8 mV within a cycle at tt |
 
-The aim was 2 to 4 uA for both dividers. The main divider can't go below about 5 uA: the common-mode
-rows hold the integrators' output common mode to VDD/2, and the leak that the common-mode bench draws
-from int1's virtual grounds (10 nA a side, carried back by Ccm from VCM) shifts VCM by 22 nA times the
-divider's source resistance. At ss_cold the first integrator's output common mode already sits 4.3 mV
-below VDD/2 in the cycles after the kick, against the 5 mV of int1_cm_stability, so a 100 kOhm source
-(3 uA) would break the row.
+## Why the main divider stays at 10 uA
+
+The aim was 2 to 4 uA for both dividers. The common-mode rows hold the integrators' output common mode
+to VDD/2, and the common-mode bench draws 10 nA from each of int1's virtual grounds. Ccm carries that
+charge back from VCM, so VCM drops by the load times the divider's source resistance, and the output
+common mode drops with it. At ss_cold the first integrator's output already sits 3.4 mV below VDD/2
+from cycle 24 on with the old 15 kOhm source, against 5 mV for int1_cm_stability.
+
+| Main divider | Source | int1 cm_settle_cycles | int1 cm_leak_mv |
+|---|---|---|---|
+| 20 uA (before) | 15 kOhm | 8 | 3.43 |
+| 10 uA | 30 kOhm | 15 | 4.01 |
+| 7.5 uA | 40 kOhm | 17 | 4.58 |
+| 5 uA | 60 kOhm | 33 (row missed) | 5.70 |
+
+These are stab1 at ss_cold on the schematic (`signoff sim signoff/watdsm.toml stab1 --corner ss_cold
+--samples 0`). 7.5 uA leaves 0.4 mV before the output crosses 5 mV after cycle 24, so 10 uA was kept.
+A buffer with gain would hold VCM with less current, at the cost of an offset and a loop to keep stable.
 
 rhigh suits vcms and not VCM. Its sheet resistance spans 1020 to 1700 Ohm over the resistor corners
-and it has a temperature coefficient of -2300 ppm/K, so the vcms divider's source resistance rises by
-about 45 % at ss_cold. That only moves the comparator's common mode. Its 1/f noise is ten times
-rppd's, and common to both comparator inputs.
+and its temperature coefficient is -2300 ppm/K, so the vcms divider's source resistance rises by about
+45 % at ss_cold. That only moves the comparator's common mode. Its 1/f noise is ten times rppd's, and
+common to both comparator inputs. The kickback holds vcms 30 mV below VDD/2 at tt.
 
 ## Start-up bench with the summer on copy b
 
