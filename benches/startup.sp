@@ -1,4 +1,4 @@
-startup bench: bias, vcm and int1 in reset, from a supply ramp and from en rising; then copy b clocked with the summer and comparator
+startup bench: bias, vcm and int1 in reset, from a supply ramp and from en rising, then copy b clocked with the summer and comparator
 
 .param tramp=1u ten=1u
 
@@ -70,8 +70,8 @@ rc14 rstbs rstbc 200
 xib inpb innb refpb outpb outnb dp dpb dn dnb p1 p1b p1d p1db p2 p2b p2d p2db rstc rstbc
 + vgnrb vgprb vbnsb vbpsb vbncb vbpcb vcmb sib 0 int1
 
-* summer and comparator on copy b, for the kickback into vcms; x2 held at mid-supply through 1 kohm,
-* the comparator on its own supply so that iq_clocked_ua stays int1's
+* summer and comparator on copy b, so that vcms takes the kickback. x2 is held at mid-supply through
+* 1 kohm, and the comparator has its own supply so that iq_clocked_ua stays int1's
 vdcb scb 0 {vdd}
 rc15 p1bs phic 200
 rx2p inb x2pb 1k

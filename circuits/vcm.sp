@@ -44,5 +44,5 @@ xtie outs out boost boostb vdd vss tgate wn=1u wp=2u  $ in reset outs follows th
 
 * decoupling
 xc out vss cap_cmim w=44.7u l=44.7u  $ 3 pf: 0.1 us with the divider, under 1 mv of step a cycle from ccm
-xcs outs vss cap_cmim w=44.7u l=44.7u  $ 3 pf: kickback steps of about 5 mv, common to both comparator inputs
+xcs outs vss cap_cmim w=44.7u l=44.7u  $ 3 pf: 7 mv of kickback ripple at tt, common to both comparator inputs
 .ends

@@ -50,3 +50,11 @@ while the clock runs. The first run then failed at tt with no operating point ('
 timestep too small'), since the summer's top plates float in phi1. `.option rshunt=1e12` fixed it,
 as on the other switched-capacitor benches. The two parts add about 47 s to the bench's first run at
 tt (116 s against 69 s).
+
+## Whole-modulator run on the 5 uA design
+
+The first dcmean run at tt and 0 FS, on the 5 uA main divider (commit c9c1d4b), stopped twice on
+'timestep too small' (at 0.91 us and 6.37 us, after clock edges, as in the known stops of the whole
+modulator). Its third try, at reltol 1e-4, had taken 19.5 CPU-minutes when it was stopped, since the
+5 uA design had already missed int1_cm_stability. The run on the 10 uA design (commit 1bd3b6f)
+finished on its first try in 568 CPU-s.
