@@ -43,6 +43,28 @@ and its temperature coefficient is -2300 ppm/K, so the vcms divider's source res
 45 % at ss_cold. That only moves the comparator's common mode. Its 1/f noise is ten times rppd's, and
 common to both comparator inputs. The kickback holds vcms 30 mV below VDD/2 at tt.
 
+## Figures on the 10 uA design
+
+From `make bench BENCH=startup CORNER=...` (schematic of bias, vcm, summer and comparator, extracted
+int1), commit 9fe10e4. The currents are each divider's, taken through its bottom switch, and the block's
+total while the clock runs. The ripple is the largest peak-to-peak within one clock cycle over the
+last four cycles of the clocked run, 2.7 to 3.5 us after the reset is released.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| t_start_us | 1.58 | 2.51 | 2.94 |
+| vcm_settle_us | 2.71 | 3.83 | 3.60 |
+| vcms_settle_us | 2.72 | 3.84 | 3.60 |
+| ivcm_main_ua | 10.02 | 8.70 | 12.09 |
+| ivcms_ua | 0.91 | 0.59 | 1.52 |
+| ivcm_ua, running | 10.99 | 9.37 | 13.75 |
+| vcm_ripple_mv | 0.35 | 0.28 | 0.44 |
+| vcms_ripple_mv | 6.84 | 4.26 | 11.01 |
+| vcms_err_mv, running | -30.4 | -28.9 | -30.1 |
+
+dcmean at 0 FS on commit 1bd3b6f gave err_fs 0 at tt, 0.00048 at ss_cold and 0 at ff_hot, and a power
+of 95.4 uW at tt against 106.5 uW before.
+
 ## Start-up bench with the summer on copy b
 
 The startup bench carries the summer and the comparator on copy b, so that vcms sees the kickback
