@@ -46,9 +46,10 @@ common to both comparator inputs. The kickback holds vcms 30 mV below VDD/2 at t
 ## Figures on the 10 uA design
 
 From `make bench BENCH=startup CORNER=...` (schematic of bias, vcm, summer and comparator, extracted
-int1), commits 1bd3b6f (tt) and 9fe10e4, which differ only in comments. The currents are each divider's, taken through its bottom switch, and the block's
-total while the clock runs. The ripple is the largest peak-to-peak within one clock cycle over the
-last four cycles of the clocked run, 2.7 to 3.5 us after the reset is released.
+int1), commits 1bd3b6f (tt) and 9fe10e4, which differ only in comments. The currents are each divider's,
+taken through its bottom switch, and the block's total while the clock runs. The ripple is the largest
+peak-to-peak within one clock cycle over the last four cycles of the clocked run, 2.7 to 3.5 us after
+the reset is released.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
