@@ -12,7 +12,7 @@ vt2 trim2 0 {trim2*vdd}
 vt3 trim3 0 {trim3*vdd}
 vimon imon 0 {vdd/2}
 xbias en trim0 trim1 trim2 trim3 imon bias_ok vgnr vgpr vbns vbps vbnc vbpc vdd vss bias
-xvcm en vcm vdd vss vcm
+xvcm en rst vcm vcms vdd vss vcm
 
 * clock: two cycles in reset, the 1.7 fs step in cycle 2, the 1 fs step in cycle 3, each low half held 300 ns
 * longer. the 1 fs step after a held displaced output read 76.8 ns at ss_cold, against 70.4 ns after a
@@ -49,7 +49,7 @@ xint1 vinp vinn vrefp x1p x1n dacp dacpb dacn dacnb phi1 phi1b phi1d phi1db phi2
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss int1
 xint2 x1p x1n x2p x2n phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd vss int2
-xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
+xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcms vdd vss summer
 csp sp 0 20f
 csn sn 0 20f
 

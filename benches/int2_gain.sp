@@ -10,7 +10,7 @@ vt2 trim2 0 {trim2*vdd}
 vt3 trim3 0 {trim3*vdd}
 vimon imon 0 {vdd/2}
 xbias en trim0 trim1 trim2 trim3 imon bias_ok vgnr vgpr vbns vbps vbnc vbpc vdd vss bias
-xvcm en vcm vdd vss vcm
+xvcm en rst vcm vcms vdd vss vcm
 
 * phases held in the phi1 configuration, where int2 drives the summer
 vp1 phi1 0 {vdd}
@@ -38,7 +38,7 @@ xint2 x1p x1n x2p x2n phi1 phi1b phi1 phi1b phi2 phi2b phi2 phi2b
 + rst rstb vgnr vgpr vbns vbps vbnc vbpc vcm vdd2 vss int2
 
 * load: the summer
-xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcm vdd vss summer
+xsum x1p x1n x2p x2n vinp vinn sp sn phi1 phi1b phi2 phi2b vcms vdd vss summer
 
 * the loops stay closed, so the gain is the ratio of output to virtual ground for a current driven into
 * the virtual ground. the nodes that only capacitors hold get 10 mohm dc paths: the virtual ground follows
