@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn by reviewers who saw only the
 the plan. They worked concrete cases through it step by step and reported the faults below (R1 to R12),
 and the plan was fixed. A second reading of the plan and the specification found R13;
 R14 comes from the record of CI's first runs of the whole circuit. The fixes for both were read once
-more against the specification and the revised plan, which found R15 to R19. R20 to R29 come from a reading of the first landed circuit and its CI run (below). Each row names the test
+more against the specification and the revised plan, which found R15 to R19. R20 to R29 come from a reading of the first landed circuit and its CI run (below), and R30 to R38 from a
+reading of the model, the circuits and the drawn core after the specification was signed off. Each row names the test
 or run that now covers it; where that test is still to come, the row says so and the item is listed in
 ``signoff/pending``.
 
@@ -257,3 +258,71 @@ eased.
        transconductance; the model applies phi2's feedback factor and crossover as the noise bandwidth.
        The bench fails when the reset current is more than 25 % off 8 uA.
      - The model bench (model_sndr) at every corner.
+   * - R30
+     - The model had no noise from the floating batteries' refresh. Each inverter gate's coupling
+       capacitor shares charge every cycle with a refresh capacitor that samples the replica's bias,
+       so each side's trip point carries a sampled kT/C that the pseudo-differential pair does not
+       cancel, estimated at -92.6 dBFS^2 in band at tt.
+     - The model's SNDR about 2 dB optimistic.
+     - A refresh-noise term in the model, from the coupling, refresh and gate capacitances and the
+       inverter's gm at the corner (the caps deck and the model bench's own noise run), referred to the
+       input through (Cs1 + Ccm1)/Cs1 (``doc/model.rst``).
+     - The model bench at every corner prints refresh_noise_dbfs2 beside ktc_noise_dbfs2; model tests
+       against a hand-computed case and the battery's total kT/(Cc + Cg).
+   * - R31
+     - The model's settling residual was computed from int1_ac's crossover, which at ss_cold is the
+       capacitive feed-through plateau (178 MHz), so the residual was nil at every corner.
+     - The specification's settling term met in name only.
+     - A crossing counts only where the loop gain falls at -10 dB/decade or steeper. The residual
+       comes from a short transient of the harder step inside the model bench (``benches/int1_step.sp``),
+       with slewing as a step-dependent error. The short deck reads 76.8 ns at ss_cold against the
+       settle bench's 79.3 ns (``signoff/pending``, model-settle).
+     - The model bench at every corner; model tests on a made-up plateau and on made-up steps.
+   * - R32
+     - The inverters' white and 1/f noise entered the model without the factor ((Cs1 + Ccm1)/Cs1)^2
+       that Ccm1 adds.
+     - About 0.3 dB of noise missing.
+     - The factor is applied to both terms.
+     - A model test.
+   * - R33
+     - The peak SNDR was the largest of 13 single-seed readings.
+     - The headline figure about 0.7 dB high.
+     - The SNDR at each level is the mean over six seeds, the peak is taken on those means, and the
+       usable input range is printed.
+     - The model bench; model tests on the peak and the usable range.
+   * - R34
+     - The VCM divider drew 20.2 uA because the summer's top-plate reset dumped the comparator's
+       kickback into VCM.
+     - The plan's power budget missed by 10x on that block.
+     - The summer's resets use vcms, a node of the vcm block's own (rhigh, 1 uA, 3 pF); the main
+       divider runs at 10 uA, with a 20 uA boost in reset only. It could not go lower as a plain
+       divider (``doc/notes/vcm-summer-node.md``).
+     - ``startup`` (t_start_us, vcm_settle_us, vcms_settle_us, the dividers' currents); ``stab1``;
+       ``dcmean``; ``power_budget``.
+   * - R35
+     - int2 used int1's whole inverter at 8 uA.
+     - 14 uW above the budget.
+     - int2 has its own inverter (``inv2``), a quarter of int1's by finger count in 2 um fingers, at
+       1.64 uA at tt; its coupling, refresh and hold capacitors and the CMFB's tail scaled with it
+       (``doc/notes/int2-finger-scaling.md``).
+     - ``stab2`` at three corners and int2_cm_stability_ss_hot (pm_deg, cm_settle_cycles,
+       cm_leak_mv, inv2_gain_db); ``dcmean``; the model takes inv2's gain and current.
+   * - R36
+     - The NMOS replica is a whole int1 half at 8 uA, since int1's NMOS devices are single 8 um
+       fingers.
+     - 9.6 uW above the budget.
+     - Left for int1's redraw on 2 um fingers; int1 is not changed here.
+     - Open.
+   * - R37
+     - dsm_ctrl's power from the flow was printed nowhere, and the d_cosim bridges switched at a fixed
+       0.6 V at every supply.
+     - The macro's power understated; logic thresholds off at 1.14 and 1.32 V.
+     - The README and the datasheet print the macro's total as dcmean's power plus the flow's; the
+       input bridges switch at vdd/2.
+     - README and datasheet; the ctrl bench at its corners.
+   * - R38
+     - The settle row reported the easier of its bench's two steps.
+     - The locked settling figure read on the easier case.
+     - t_settle_ns is the larger of the step from reset and the 1 FS step from a displaced output;
+       both are printed too.
+     - The settle row at three corners and settle_ss_high_supply.
