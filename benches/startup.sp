@@ -101,6 +101,18 @@ xlb4 vgprb 0 cparasitic c=1.8p
 xlb5 vbncb 0 cparasitic c=40f
 xlb6 vbpcb 0 cparasitic c=120f
 
+* vcm buffer loop
+* broken at the inverting input: the 1 th inductor closes the loop at dc and the 1 f capacitor brings
+* the test signal. the load is vcm's 3 pf and an estimate of its wiring
+vsl sl 0 {vdd}
+vrefl refl 0 {vdd/2}
+xbl refl innl outl sl 0 sl 0 vcm_buffer
+xcl outl 0 cap_cmim w=44.7u l=44.7u
+xlw outl 0 cparasitic c=200f  $ estimate: vcm's wiring to int1, int2 and the boost
+ll outl innl 1t
+cl innl acl 1
+vacl acl 0 dc 0 ac 1
+
 * rshunt: 1 tohm from every node gives the summer's floating top plates, open in phi1, a defined
 * operating point; 1 pa at 1 v is far under any current measured here
 .option method=gear reltol=1e-4 rshunt=1e12
@@ -109,6 +121,8 @@ xlb6 vbpcb 0 cparasitic c=120f
 set num_threads=1
 save i(vdia) i(vdib) v(vcma) v(vcmb) v(vcmsa) v(vcmsb) v(oka) v(okb) v(sb) i(vsb) i(vcmb) i(vimb)
 save @n.xvb.xsn.nsg13_lv_nmos[ids] @n.xvb.xssn.nsg13_lv_nmos[ids]
+save @n.xvb.xbuf.xnb.nsg13_lv_nmos[ids] @n.xvb.xbuf.xtail.nsg13_lv_nmos[ids] @n.xvb.xbuf.xsink.nsg13_lv_nmos[ids]
+save v(outl) v(innl)
 save v(vgnrb) v(vgprb) v(vbnsb) v(vbpsb) v(vbncb) v(vbpcb)
 * 1 ns maximum step: at tt (circuits of 121dada) t_start_us read 2.0235, against 2.0234 with 0.5 ns;
 * longer steps delay the start from the supply ramp (2.5 ns: 2.0285, 5 ns: 2.0500, 20 ns: 2.0881).
@@ -154,8 +168,12 @@ meas tran vcm_off max v(vcmb) from=0.5u to=0.9u
 meas tran ibias avg i(vsb) from=8u to=10u
 meas tran ivcm avg i(vcmb) from=8u to=10u
 meas tran imon avg i(vimb) from=8u to=10u
-* each divider's current through its bottom switch, the same in reset and running
+* each divider's current through its bottom switch, the same in reset and running, and the buffer's
+* three branches
 meas tran ivmain avg @n.xvb.xsn.nsg13_lv_nmos[ids] from=8u to=10u
+meas tran ivref avg @n.xvb.xbuf.xnb.nsg13_lv_nmos[ids] from=8u to=10u
+meas tran ivtail avg @n.xvb.xbuf.xtail.nsg13_lv_nmos[ids] from=8u to=10u
+meas tran ivsink avg @n.xvb.xbuf.xsink.nsg13_lv_nmos[ids] from=8u to=10u
 meas tran ivsum avg @n.xvb.xssn.nsg13_lv_nmos[ids] from=8u to=10u
 meas tran vsup avg v(sb) from=8u to=10u
 
@@ -179,12 +197,13 @@ end
 let iq_ua = 1e6*ib_end/2
 let ibias_ua = -1e6*ibias
 let ivcm_reset_ua = -1e6*ivcm
-let ivcm_main_ua = 1e6*ivmain
+let ivcm_buffer_ua = 1e6*(ivref + ivtail + ivsink)
+let ivcm_main_ua = 1e6*ivmain + ivcm_buffer_ua
 let ivcms_ua = 1e6*ivsum
 let imon_ua = -1e6*imon
 let ioff_na = -1e9*(ioff + ioffv)
 let vcm_err_mv = 1e3*(vcmb_end - 0.5*vsup)
-print t_start_us vcm_settle_us vcms_settle_us ok_delay_us iq_ua ibias_ua ivcm_reset_ua ivcm_main_ua ivcms_ua imon_ua
+print t_start_us vcm_settle_us vcms_settle_us ok_delay_us iq_ua ibias_ua ivcm_reset_ua ivcm_main_ua ivcm_buffer_ua ivcms_ua imon_ua
 print vcm_err_mv ioff_na
 
 alterparam tc=3.5u
@@ -229,5 +248,24 @@ let ivcm_ua = -1e6*ivcmr
 let vcm_run_err_mv = 1e3*(vcmr - 0.5*vsupr)
 let vcms_err_mv = 1e3*(vcmsr - 0.5*vsupr)
 print ripple_mv vcm_ripple_mv vcms_ripple_mv iq_clocked_ua ivcm_ua vcm_run_err_mv vcms_err_mv
+
+* vcm buffer loop gain, inverting, so its phase starts at 180 deg
+ac dec 50 10 1g
+let loop = v(outl)/v(innl)
+let loop_db = db(loop)
+let loop_deg = 180*cph(loop)/pi
+let ugf = -1
+let pm = -1
+let a0 = -1
+meas ac ugf when loop_db=0 fall=1
+meas ac pm find loop_deg at=$&ugf
+meas ac a0 find loop_db at=1k
+let vcm_pm_deg = pm
+let vcm_ugf_mhz = 1e-6*ugf
+let vcm_loop_db = a0
+if ugf <= 0
+  let vcm_pm_deg = -1
+end
+print vcm_pm_deg vcm_ugf_mhz vcm_loop_db
 .endc
 .end

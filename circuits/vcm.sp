@@ -1,5 +1,43 @@
 .include tgate.sp
 
+.subckt vcm_buffer inp inn out en enb vdd vss
+* reference current
+* rhigh to the supply, 0.5 ua at tt. every stage runs on a multiple of it, so the loop's poles move
+* together over the corners
+xrs rtop enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrr1 rtop r1 vss rhigh w=0.5u l=202.8u
+xrr2 r1 r2 vss rhigh w=0.5u l=202.8u
+xrr3 r2 nb vss rhigh w=0.5u l=202.8u
+xnbc nb nb nbm vss sg13_lv_nmos w=4u l=1u
+xnb nbm nb vss vss sg13_lv_nmos w=1u l=4u
+xnboff nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* input pair
+* nmos: at ss_cold the tail keeps 0.25 v under a vcm of 0.57 v. the current sources are split in
+* length, a wide upper part over a narrow long lower part, since one long device's current rises
+* 9 % from 0.3 v to 0.6 v of drain voltage and the sink would set a systematic offset
+xtailc tail nb tailm vss sg13_lv_nmos w=4u l=1u
+xtail tailm nb vss vss sg13_lv_nmos w=1u l=4u
+xin1 x inp tail vss sg13_lv_nmos w=4u l=2u
+xin2 d inn tail vss sg13_lv_nmos w=4u l=2u
+xld1c x d x1 vdd sg13_lv_pmos w=4u l=1u
+xld1 x1 d vdd vdd sg13_lv_pmos w=1u l=4u
+xld2c d d d1 vdd sg13_lv_pmos w=4u l=1u
+xld2 d1 d vdd vdd sg13_lv_pmos w=1u l=4u
+xxoff x en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* output stage
+* four load halves at twice the tail current: no systematic offset
+xdrvc out x drvm vdd sg13_lv_pmos w=4u l=1u m=4
+xdrv drvm x vdd vdd sg13_lv_pmos w=1u l=4u m=4
+xsinkc out nb sinkm vss sg13_lv_nmos w=4u l=1u m=2
+xsink sinkm nb vss vss sg13_lv_nmos w=1u l=4u m=2
+
+* miller compensation
+xrz x z vss rppd w=0.5u l=290u  $ 150 kohm, three times 1/gm of the output stage: a left-half-plane zero near the unity gain
+xcc z out cap_cmim w=36.5u l=36.5u  $ 2 pf, unity gain 0.4 mhz at tt, under half the output pole on vcm's 3.2 pf
+.ends
+
 .subckt vcm en rst out outs vdd vss
 * enable
 xen1 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -14,14 +52,16 @@ xbi1 boost boostb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xbi2 boost boostb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * divider
-* 60 kohm a side, 10 ua. the charge that ccm draws from vcm moves vcm, and the integrators' output common
-* mode with it. at 5 ua the common-mode bench's leak put int1's output 5.7 mv off mid-supply at ss_cold
-xsp top enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ ~0.6 kohm, matched to the nmos switch: < 0.1 mv of offset
-xrt1 top t1 vss rppd w=0.5u l=58.1u
-xrt2 t1 out vss rppd w=0.5u l=58.1u
-xrb1 out b1 vss rppd w=0.5u l=58.1u
-xrb2 b1 bot vss rppd w=0.5u l=58.1u
-xsn bot en vss vss sg13_lv_nmos w=1.3u l=0.13u
+* rhigh, 1.2 mohm a side, 0.5 ua, with nothing on the tap but the buffer's gate
+xsp top enb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrt1 top t1 vss rhigh w=0.5u l=202.8u
+xrt2 t1 ref vss rhigh w=0.5u l=202.8u
+xrb1 ref b1 vss rhigh w=0.5u l=202.8u
+xrb2 b1 bot vss rhigh w=0.5u l=202.8u
+xsn bot en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* buffer
+xbuf ref out out en enb vdd vss vcm_buffer
 
 * reset boost
 * holds vcm while the integrators are in reset. each preset inverter puts the difference of its nmos and
@@ -43,6 +83,6 @@ xssn sbot en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtie outs out boost boostb vdd vss tgate wn=1u wp=2u  $ in reset outs follows the boosted vcm
 
 * decoupling
-xc out vss cap_cmim w=44.7u l=44.7u  $ 3 pf: 0.1 us with the divider, under 1 mv of step a cycle from ccm
+xc out vss cap_cmim w=44.7u l=44.7u  $ 3 pf
 xcs outs vss cap_cmim w=44.7u l=44.7u  $ 3 pf: 7 mv of kickback ripple at tt, common to both comparator inputs
 .ends
