@@ -103,10 +103,11 @@ xlb6 vbpcb 0 cparasitic c=120f
 
 * vcm buffer loop
 * broken at the inverting input: the 1 th inductor closes the loop at dc and the 1 f capacitor brings
-* the test signal. the load is vcm's 3 pf and an estimate of its wiring
+* the test signal. the load is the output switch, vcm's 3 pf and an estimate of its wiring
 vsl sl 0 {vdd}
 vrefl refl 0 {vdd/2}
-xbl refl innl outl sl 0 sl 0 vcm_buffer
+xbl refl innl drivel sl 0 sl 0 vcm_buffer
+xtl drivel outl sl 0 sl 0 tgate wn=1u wp=2u
 xcl outl 0 cap_cmim w=44.7u l=44.7u
 xlw outl 0 cparasitic c=200f  $ estimate: vcm's wiring to int1, int2 and the boost
 ll outl innl 1t

@@ -61,7 +61,13 @@ xrb2 b1 bot vss rhigh w=0.5u l=202.8u
 xsn bot en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * buffer
-xbuf ref out out en enb vdd vss vcm_buffer
+* in reset the boost holds vcm and the buffer runs on its own output, so that the preset inverters'
+* current, more than the class a sink, does not wind up its miller capacitor. at the release vcm is a
+* few millivolts off and the loop takes it back in its linear range
+xbuf ref fb drive en enb vdd vss vcm_buffer
+xout drive out boostb boost vdd vss tgate wn=1u wp=2u
+xfbrun out fb boostb boost vdd vss tgate
+xfbrst drive fb boost boostb vdd vss tgate
 
 * reset boost
 * holds vcm while the integrators are in reset. each preset inverter puts the difference of its nmos and
