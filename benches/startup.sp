@@ -102,16 +102,17 @@ xlb5 vbncb 0 cparasitic c=40f
 xlb6 vbpcb 0 cparasitic c=120f
 
 * vcm buffer loop
-* broken at the inverting input: the 1 th inductor closes the loop at dc and the 1 f capacitor brings
-* the test signal. the load is the output switch, vcm's 3 pf and an estimate of its wiring
+* broken at the inverting input: 100 mohm closes the loop at dc and 10 uf brings the test signal above
+* 0.2 hz. with a 1 th inductor and a 1 f capacitor instead, the clocked run stopped on 'timestep too
+* small' at tt. the load is the output switch, vcm's 3 pf and an estimate of its wiring
 vsl sl 0 {vdd}
 vrefl refl 0 {vdd/2}
 xbl refl innl drivel sl 0 sl 0 vcm_buffer
 xtl drivel outl sl 0 sl 0 tgate wn=1u wp=2u
 xcl outl 0 cap_cmim w=44.7u l=44.7u
 xlw outl 0 cparasitic c=200f  $ estimate: vcm's wiring to int1, int2 and the boost
-ll outl innl 1t
-cl innl acl 1
+rl outl innl 100meg
+cl innl acl 10u
 vacl acl 0 dc 0 ac 1
 
 * rshunt: 1 tohm from every node gives the summer's floating top plates, open in phi1, a defined
@@ -260,7 +261,7 @@ let pm = -1
 let a0 = -1
 meas ac ugf when loop_db=0 fall=1
 meas ac pm find loop_deg at=$&ugf
-meas ac a0 find loop_db at=1k
+meas ac a0 find loop_db at=100
 let vcm_pm_deg = pm
 let vcm_ugf_mhz = 1e-6*ugf
 let vcm_loop_db = a0

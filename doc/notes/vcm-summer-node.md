@@ -3,6 +3,8 @@
 The main divider used to draw 20 uA because the summer's resets dumped the comparator's kickback into
 VCM. The summer's top- and bottom-plate resets now go to vcms, a second output of the vcm block. The
 main divider runs at 10 uA, and a boost of 20 uA holds VCM only while the integrators are in reset.
+The 10 uA divider has since given way to a buffer of about 2.3 uA (*VCM: the buffered main reference*);
+the boost, vcms and the tie are as described here.
 
 | Port | Use |
 |---|---|
