@@ -103,8 +103,7 @@ xlb6 vbpcb 0 cparasitic c=120f
 
 * vcm buffer loop
 * broken at the inverting input: 100 mohm closes the loop at dc and 10 uf brings the test signal above
-* 0.2 hz. with a 1 th inductor and a 1 f capacitor instead, the clocked run stopped on 'timestep too
-* small' at tt. the load is the output switch, vcm's 3 pf and an estimate of its wiring
+* 0.2 hz. the load is the output switch, vcm's 3 pf and an estimate of its wiring
 vsl sl 0 {vdd}
 vrefl refl 0 {vdd/2}
 xbl refl innl drivel sl 0 sl 0 vcm_buffer
@@ -210,11 +209,12 @@ print vcm_err_mv ioff_na
 
 alterparam tc=3.5u
 reset
-* 5 ns maximum step: at tt (121dada) ripple_mv read 1.0420 and iq_clocked_ua 8.1416, against 1.0411 and
-* 8.1390 with 0.25 ns
+* 4 ns maximum step: at tt (121dada) ripple_mv read 1.0420 and iq_clocked_ua 8.1416 at 5 ns, against
+* 1.0411 and 8.1390 with 0.25 ns. at 5 ns the run with the buffered vcm (cbef8df) stopped on 'timestep
+* too small' at 5.94 us at tt, and at 4 ns it ran through
 * run on to 7.5 us so that vcm and vcms, released from the reset boost at 4 us, have settled for the
 * last four cycles
-tran 0.5n 7.5u 0 5n
+tran 0.5n 7.5u 0 4n
 meas tran rip_vgnr pp v(vgnrb) from=4.5u to=5.5u
 meas tran rip_vgpr pp v(vgprb) from=4.5u to=5.5u
 meas tran rip_vbns pp v(vbnsb) from=4.5u to=5.5u

@@ -25,6 +25,7 @@ xld1 x1 d vdd vdd sg13_lv_pmos w=1u l=4u
 xld2c d d d1 vdd sg13_lv_pmos w=4u l=1u
 xld2 d1 d vdd vdd sg13_lv_pmos w=1u l=4u
 xxoff x en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xoutoff out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ with x, so the miller capacitor powers up near its operating voltage
 
 * output stage
 * four load halves at twice the tail current: no systematic offset
@@ -60,14 +61,22 @@ xrb1 ref b1 vss rhigh w=0.5u l=202.8u
 xrb2 b1 bot vss rhigh w=0.5u l=202.8u
 xsn bot en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
+* run, en and not rst
+xrp1 runm enb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xrp2 run rst runm vdd sg13_lv_pmos w=0.6u l=0.13u
+xrn1 run enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrn2 run rst vss vss sg13_lv_nmos w=0.3u l=0.13u
+xri1 runb run vss vss sg13_lv_nmos w=0.3u l=0.13u
+xri2 runb run vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
 * buffer
 * in reset the boost holds vcm and the buffer runs on its own output, so that the preset inverters'
 * current, more than the class a sink, does not wind up its miller capacitor. at the release vcm is a
 * few millivolts off and the loop takes it back in its linear range
 xbuf ref fb drive en enb vdd vss vcm_buffer
-xout drive out boostb boost vdd vss tgate wn=1u wp=2u
-xfbrun out fb boostb boost vdd vss tgate
-xfbrst drive fb boost boostb vdd vss tgate
+xout drive out run runb vdd vss tgate wn=1u wp=2u
+xfbrun out fb run runb vdd vss tgate
+xfbrst drive fb runb run vdd vss tgate
 
 * reset boost
 * holds vcm while the integrators are in reset. each preset inverter puts the difference of its nmos and
