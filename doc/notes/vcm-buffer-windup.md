@@ -16,3 +16,17 @@ Fix. In reset the buffer drives only its own output (a tgate to VCM is open) and
 so it sits at its operating point when the reset ends. The boost alone holds VCM in reset, as before.
 At the release VCM is a few millivolts off and the buffer takes it back within its linear range.
 stab1 at ss_cold then read 9 cycles and 1.89 mV (commit cbef8df).
+
+## At power-up
+
+With that fix alone the start-up bench's clocked run at tt (released from reset 3 us after en) showed
+VCM 223 mV below mid-supply 0.8 us after the release (hand run of the bench's second transient, commit
+cbef8df). At power-down the first stage's output sat at VDD and the buffer's output near ground, so the
+Miller capacitor held the whole supply, and it took the first stage's 0.45 uA more than 3 us to bring it
+to its operating 0.2 V. The output switch closed on a buffer that had not started.
+
+Fix. At power-down the buffer's output is pulled to VDD with the first stage's output, and the output
+switch now opens whenever the buffer is not running (en high and rst low), so VCM still floats. The
+capacitor starts near zero, and the buffer's own output comes within 1 mV of mid-supply 2 us after en
+(hand run at tt, commit 6c5369f).
+

@@ -18,9 +18,9 @@ takes about 2.3 uA at tt instead of 10 uA. The ports, the reset boost, vcms and 
 | first-stage load | PMOS 4/1 um over 1/4 um, split in length | ratioed to the output device with the same units, so there is no systematic offset |
 | output device | 4 x the load half, 0.92 uA at tt | drives VCM's 3.2 pF |
 | Miller RC | cap_cmim 36.5 x 36.5 um (2 pF) in series with rppd 0.5 x 290 um (150 kOhm) | unity gain under half the output pole, and a left-half-plane zero near it |
-| output switch | tgate 1u/2u, open in reset | keeps the preset inverters' current off the buffer (*VCM: the buffer's Miller capacitor wound up in reset*) |
-| feedback switches | two tgates 0.5u/1u | the loop closes on VCM when running and on the buffer's own output in reset |
-| power-down | PMOS switch in the reference, NMOS on its diode, PMOS from the first stage's output to VDD | en low stops every branch and cuts the output device off |
+| output switch | tgate 1u/2u, closed only with en high and rst low | keeps the preset inverters' current off the buffer (*VCM: the buffer's Miller capacitor wound up in reset*) |
+| feedback switches | two tgates 0.5u/1u | the loop closes on VCM when running and on the buffer's own output otherwise |
+| power-down | PMOS switch in the reference, NMOS on its diode, PMOS pull-ups on the first stage's output and the buffer's output | en low stops every branch, cuts the output device off, and leaves the Miller capacitor near its operating voltage |
 
 The reference runs from a resistor to VDD, so its current follows the supply, the resistor corner and
 the temperature: 0.27 uA at ss_cold and 0.80 uA at ff_hot (operating points). The unity gain follows
@@ -40,3 +40,42 @@ ff_hot (the rhigh segments' voltage dependence).
 | -100 nA (into VCM) | +0.17 mV | +0.17 mV | +0.17 mV |
 
 Mismatch is not in these figures.
+
+## Loop and start-up
+
+From `signoff sim signoff/watdsm.toml startup --corner C --samples 0` on commit 6c5369f (schematic of
+bias, vcm, summer and comparator, extracted int1). The loop figures come from a copy of the buffer in
+the same deck with its loop broken at the inverting input, driving the output switch, 3 pF of
+cap_cmim and 0.2 pF of estimated wiring. vcm_loop_db is the loop gain at 100 Hz. ivcm_main_ua is the
+main VCM's divider and the buffer's three branches. vcm_err_mv is VCM in reset, where the boost alone
+now holds it. vcm_run_err_mv is VCM while clocked, 2.7 to 3.5 us after the reset is released.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vcm_pm_deg | 60.9 | 53.4 | 64.1 |
+| vcm_ugf_mhz | 0.383 | 0.255 | 0.599 |
+| vcm_loop_db | 69.8 | 69.1 | 69.9 |
+| t_start_us | 2.23 | 3.29 | 2.80 |
+| vcm_settle_us | 3.27 | 4.69 | 3.47 |
+| ivcm_main_ua | 2.28 | 1.39 | 3.99 |
+| ivcm_buffer_ua | 1.82 | 1.09 | 3.23 |
+| ioff_na | 3.63 | 0.22 | 178.0 |
+| vcm_err_mv, reset | -1.15 | -4.65 | -2.46 |
+| vcm_run_err_mv | -0.14 | -2.08 | -0.10 |
+| vcm_ripple_mv | 0.45 | 0.64 | 0.43 |
+| CPU s | 251 | 286 | 273 |
+
+t_start_us rose from 2.51 us to 3.29 us at ss_cold and vcm_settle_us from 3.83 us to 4.69 us, since
+VCM in reset now has the boost's 15 kOhm source alone instead of 10 kOhm. ioff_na at ff_hot is the bias
+block's leakage as before.
+
+## Common-mode rows
+
+| Run | Commit | int1 cm_settle_cycles | int1 cm_leak_mv | int2 cm_settle_cycles | int2 cm_leak_mv | CPU s |
+|---|---|---|---|---|---|---|
+| stab1 ss_cold | 6c5369f | 9 | 1.89 | | | 129 |
+| stab1 tt | cbef8df | 13 | 1.04 | | | 124 |
+| stab2 ss_cold | 6c5369f | | | 9 | 1.09 | 365 |
+| stab2 ss, 1.14 V, 85 C | 6c5369f | | | 9 | 0.60 | in the above |
+
+With the 10 uA divider stab1 at ss_cold read 15 cycles and 4.01 mV.
