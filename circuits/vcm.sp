@@ -7,23 +7,23 @@
 xrs rtop enb vdd vdd sg13_lv_pmos w=1u l=0.13u
 xrr1 rtop r1 vss rhigh w=0.5u l=202.8u
 xrr2 r1 r2 vss rhigh w=0.5u l=202.8u
-xrr3 r2 nb vss rhigh w=0.5u l=202.8u
+xrr3 r2 nb vss rhigh w=0.5u l=202.8u  $ 1.8 mohm in all
 xnbc nb nb nbm vss sg13_lv_nmos w=4u l=1u
-xnb nbm nb vss vss sg13_lv_nmos w=1u l=4u
+xnb nbm nb vss vss sg13_lv_nmos w=1u l=4u  $ the unit of the tail and the sink
 xnboff nb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * input pair
-* nmos: at ss_cold the tail keeps 0.25 v under a vcm of 0.57 v. the current sources are split in
+* nmos: at ss_cold the tail keeps 0.28 v under a vcm of 0.57 v. the current sources are split in
 * length, a wide upper part over a narrow long lower part, since one long device's current rises
 * 9 % from 0.3 v to 0.6 v of drain voltage and the sink would set a systematic offset
 xtailc tail nb tailm vss sg13_lv_nmos w=4u l=1u
 xtail tailm nb vss vss sg13_lv_nmos w=1u l=4u
-xin1 x inp tail vss sg13_lv_nmos w=4u l=2u
+xin1 x inp tail vss sg13_lv_nmos w=4u l=2u  $ weak inversion, for the most gm a microampere
 xin2 d inn tail vss sg13_lv_nmos w=4u l=2u
 xld1c x d x1 vdd sg13_lv_pmos w=4u l=1u
 xld1 x1 d vdd vdd sg13_lv_pmos w=1u l=4u
 xld2c d d d1 vdd sg13_lv_pmos w=4u l=1u
-xld2 d1 d vdd vdd sg13_lv_pmos w=1u l=4u
+xld2 d1 d vdd vdd sg13_lv_pmos w=1u l=4u  $ split in length as the current sources
 xxoff x en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xoutoff out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ with x, so the miller capacitor powers up near its operating voltage
 
@@ -31,7 +31,7 @@ xoutoff out en vdd vdd sg13_lv_pmos w=0.3u l=0.13u  $ with x, so the miller capa
 * four load halves at twice the tail current: no systematic offset
 xdrvc out x drvm vdd sg13_lv_pmos w=4u l=1u m=4
 xdrv drvm x vdd vdd sg13_lv_pmos w=1u l=4u m=4
-xsinkc out nb sinkm vss sg13_lv_nmos w=4u l=1u m=2
+xsinkc out nb sinkm vss sg13_lv_nmos w=4u l=1u m=2  $ units with m, since a 2u device is not twice a 1u one
 xsink sinkm nb vss vss sg13_lv_nmos w=1u l=4u m=2
 
 * miller compensation
