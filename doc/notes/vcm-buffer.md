@@ -29,15 +29,15 @@ it, and the phase margin does not, since every pole is set by a current taken fr
 ## DC error
 
 Operating points of the vcm block alone, with en high and rst low, with a current drawn from VCM.
-These are hand runs of the schematic at each corner's process, resistor and capacitor libraries,
-supply and temperature. The divider's own tap accounts for -0.10 mV at tt and ss_cold and -0.01 mV at
+These are hand runs of the schematic (commit bb847d5) at each corner's process, resistor and capacitor
+libraries, supply and temperature. The divider's own tap accounts for -0.10 mV at tt and ss_cold and -0.01 mV at
 ff_hot (the rhigh segments' voltage dependence).
 
 | Load drawn from VCM | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | none | -0.15 mV | -0.15 mV | -0.11 mV |
 | 100 nA | -0.46 mV | -0.43 mV | -0.38 mV |
-| -100 nA (into VCM) | +0.17 mV | +0.17 mV | +0.17 mV |
+| -100 nA (into VCM) | +0.17 mV | +0.17 mV | +0.18 mV |
 
 Mismatch is not in these figures.
 
@@ -74,8 +74,40 @@ block's leakage as before.
 | Run | Commit | int1 cm_settle_cycles | int1 cm_leak_mv | int2 cm_settle_cycles | int2 cm_leak_mv | CPU s |
 |---|---|---|---|---|---|---|
 | stab1 ss_cold | 6c5369f | 9 | 1.89 | | | 129 |
-| stab1 tt | cbef8df | 13 | 1.04 | | | 124 |
+| stab1 tt | bb847d5 | 13 | 1.04 | | | 142 |
 | stab2 ss_cold | 6c5369f | | | 9 | 1.09 | 365 |
 | stab2 ss, 1.14 V, 85 C | 6c5369f | | | 9 | 0.60 | in the above |
 
-With the 10 uA divider stab1 at ss_cold read 15 cycles and 4.01 mV.
+These are `signoff sim signoff/watdsm.toml stab1 (stab2) --corner C --samples 0` on the schematic;
+bb847d5 differs from 6c5369f only in comments. With the 10 uA divider stab1 at ss_cold read 15 cycles
+and 4.01 mV.
+
+## Whole modulator
+
+`signoff sim signoff/watdsm.toml dcmean --corner tt --samples 0` on commit 6c5369f (extracted int1,
+the other blocks on their schematics):
+
+| dc_fs | err_fs | p_uw | CPU s |
+|---|---|---|---|
+| -0.5 | 0.00048 | 65.25 | 734 |
+| 0.0 | 0 | 65.66 | 731 |
+| 0.5 | 0 | 65.25 | 740 |
+
+The macro's power at tt fell from about 75 uW to 65.7 uW, under the project's 70 uW.
+
+## Open
+
+- Mismatch. With the kit's mismatch models at tt (hand operating points, seeds 1 to 12, commit
+  bb847d5) the buffer's offset from its tap spread from -3.6 mV to +4.2 mV, a standard deviation of
+  2.3 mV. The figures above are all without mismatch. The divider it replaced had no such term. The
+  pair (4/2 um) and the load halves set most of it, and holding it under 1 mV would take about five
+  times their area, or a trim. stab1 and dcmean have not been run with mismatch samples.
+- At ss_cold VCM read 2.1 mV low while clocked in the start-up bench, 2.7 to 3.5 us after the
+  reset, against -0.15 mV in the operating point. Whether that is a load of copy b or the tail of the
+  buffer's recovery from the release was not traced.
+- In reset the boost alone holds VCM, with a 15 kOhm source instead of 10 kOhm, which cost 0.8 us of
+  t_start_us at ss_cold (3.29 us against the 5 us limit).
+- The reference current follows the supply and rhigh's corner and temperature, 0.27 to 0.80 uA. A
+  constant-gm reference would hold the unity gain and the current but needs a start-up circuit.
+- int1_noise, gain, settle, trim and the model were not rerun with the buffer. vcm's noise now comes
+  from a 600 kOhm rhigh source within the loop's bandwidth, and it is common to both sides.
