@@ -339,14 +339,21 @@ noise is an estimate built from the following parts:
 
 - kT/C of the sampling capacitor Cs and of the common-mode drain capacitor Ccm in each integrator,
   over two phases and both sides.
+- The refresh noise of the first integrator's floating batteries. Each inverter gate shares charge
+  once a cycle with a refresh capacitor that has sampled the replica's bias, so each side's trip
+  point carries a sampled kT/C that the pseudo-differential pair does not cancel. It is computed from
+  the coupling, refresh and gate capacitances and each input device's gm at the corner, and referred
+  to the input through (Cs1 + Ccm1)/Cs1 (*Behavioural model*, section Refresh noise of the gate
+  batteries).
 - The white and 1/f noise of the first integrator's inverters, from .noise at the reset operating
   point (the inverter closed on itself through its reset switch). The noise of the inverter stack's
   six devices is summed at the output, turned back into a current through the output impedance and
   referred to the input by the stack's transconductance, each gate's share through its coupling
-  capacitor. The white part is sampled with the closed loop's noise bandwidth in phi2. The 1/f part
-  reaches the input unsampled.
+  capacitor. Both parts reach the input multiplied by (Cs1 + Ccm1)/Cs1, since Ccm1 also sees the
+  virtual ground. The white part is sampled with the closed loop's noise bandwidth in phi2, the larger
+  of the active crossover and the settling step's tail. The 1/f part reaches the input unsampled.
 - The second integrator's inverter noise, taken as the first's white density scaled by the ratio of
-  their currents.
+  the two inverters' currents, both measured at the corner.
 - The comparator's noise, taken as the summer's sampled kT/C on both inputs, doubled for the latch,
   and referred to the comparator's input sum.
 
@@ -384,12 +391,13 @@ All figures are model figures with the noise an estimate from .noise, printed by
 record ``doc/model_long_runs.txt``). The first three rows come from the extracted int1.
 
 The estimate leaves out the switches' noise in the integrating phase beyond their kT/C, the refresh
-noise of the floating batteries, the noise of the common-mode feedback, the noise of the bias and of
-the reference, and clock jitter. The StrongARM latch's own noise is not analysed, because ngspice
-cannot analyse a regenerating latch. The settling is taken from the phi2 loop crossover as linear
-settling, with no slewing. The inverters' distortion is represented only by hard clipping at
-+-0.2 V a side. The second integrator's gain is taken as the first's, and the comparator's offset is
-zero, since the corner runs hold no mismatch.
+noise of the second integrator's batteries (shaped by the first integrator's gain), the noise of the
+common-mode feedback, the noise of the bias and of the references, and clock jitter. The StrongARM
+latch's own noise is not analysed, because ngspice cannot analyse a regenerating latch. The settling
+residual comes from a short transient of the harder step at the corner, with slewing as a
+step-dependent error. The inverters' distortion is represented only by hard clipping at +-0.2 V a
+side. The comparator's offset is zero, since the corner runs hold no mismatch. Each SNDR is the mean
+over six seeds at that level, and the peak is taken on those means.
 
 Departures from the specification
 ---------------------------------
@@ -412,9 +420,11 @@ zero. With a 5 mV offset at the summing node and the other blocks at their budge
 82.8 dB peak SNDR (``make long-runs PARAMS="ideal budget"`` at commit 9b43417, model, in *Behavioural
 model*, section Long runs).
 
-The specification asks for the model's parameters from the extracted core. The gain and the
-inverters' noise are taken from the extraction, while the phi2 crossover is taken on int1's schematic
-parts, and the second integrator's gain is taken as the first's.
+The specification asks for the model's parameters from the extracted core. int1's gain, its
+inverters' noise and its settling step are taken from the extraction, while the phi2 crossover is
+taken on int1's schematic parts. At ss_cold that crossover lies on the capacitive feed-through plateau
+and is refused, so there the noise bandwidth comes from the settling step's tail alone. The second
+integrator's gain comes from its own gain deck on its schematic.
 
 int1's phase margin (int1_stability) is taken on int1's schematic parts, without wire loads, because
 the flat extraction leaves no place to break the inverters' loops. The other stab1 figures, gain,
