@@ -55,8 +55,10 @@ set num_threads=1
 * operating point: gmin and source stepping, then a 10 us pseudo-transient in 10 ns steps
 optran 1 1 1 10n 10u 0
 save v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
-* the step is capped at 4 ns on purpose: 0.2 ns is only the output resolution
-tran 0.2n 38.6u 0 4n
+* the step is capped at 4 ns on purpose: 0.2 ns is only the output resolution. the run ends about seven
+* cycles after the 128th bit at tt, since at ss and 1.14 V the bias comes up late enough to move READY
+* three cycles later
+tran 0.2n 39.8u 0 4n
 wrdata dcmean.txt v(clk) v(dout) v(ready) i(vdd) i(vref) v(vrefp)
 wrdata states.txt v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.int_rst) v(xdut.bias_ok)
 .endc
