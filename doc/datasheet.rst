@@ -331,6 +331,59 @@ from its extraction. Its phi2 loop crossover, from which the settling and the no
 is taken on int1's schematic parts. The capacitors come from the kit's MIM model at the drawn sizes and the loop
 coefficients from the summer's schematic.
 
+Power
+-----
+
+The supply power of the macro at tt and 0 FS is split over its blocks below. The figures come from
+``make power-breakdown`` on the circuits of commit aaf91f2 (its record ``doc/power_breakdown.txt``),
+which runs dcmean's whole-modulator deck with each block's VDD pin fed through a 0 V source of its
+own, the extracted int1 and the other blocks on their schematics. The switches' gate charge is drawn
+by the clock generator, which drives them, so the summer's own figure is nil.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Block
+     - Power at tt (uW)
+     - Share
+   * - First integrator, int1 (two inverters at 8 uA, CMFB, DAC switches)
+     - 22.55
+     - 34 %
+   * - Bias and replicas
+     - 20.54
+     - 31 %
+   * - Clock generator, with the switches' gates that it drives
+     - 10.33
+     - 16 %
+   * - Second integrator, int2 (two inverters at 1.64 uA, CMFB)
+     - 5.60
+     - 9 %
+   * - VCM and vcms (buffered main reference, summer node)
+     - 3.88
+     - 6 %
+   * - VREFP (DAC charge)
+     - 1.35
+     - 2 %
+   * - Comparator
+     - 1.28
+     - 2 %
+   * - Control logic's output buffers (transistors in ``circuits/ctrl.sp``)
+     - 0.12
+     - 0 %
+   * - Summer
+     - 0.00
+     - 0 %
+   * - Total, as dcmean measures it
+     - 65.66
+     - 100 %
+
+dsm_ctrl's gates are simulated in Icarus inside ngspice and draw no supply current there. Their
+power comes from the stock flow's report: 5.18 uW at the slow corner and 7.79 uW at the fast one
+(``make flow``, the routed layout). The macro therefore takes about 70.8 to 73.5 uW at tt, as
+dcmean's 65.66 uW plus the flow's figure. At commit 4d31450 the same dcmean
+figure was 106.5 uW. The way there is recorded in ``doc/notes/power-budget-attempts.md``.
+
 Noise estimate
 --------------
 

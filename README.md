@@ -19,7 +19,7 @@ mode sits at VDD/2.
                     +----- v <---- [comparator: StrongARM + SR latch]
  CLK --> [clkgen] --> phi1, phi1d, phi2, phi2d, their complements, comparator clock
  TRIM[3:0], EN --> [bias] --> starving, gate and cascode biases --> int1, int2;  IMON;  bias_ok
- EN --> [vcm] --> VDD/2 for the references and resets
+ EN, int_rst --> [vcm] --> VCM (buffered) for the integrators, vcms for the summer's resets
  CLK, EN, bias_ok, v --> [dsm_ctrl, SystemVerilog] --> DOUT, READY, int_rst
 ```
 
@@ -135,6 +135,7 @@ configuration in `signoff/`, prints `signoff/pending` and its own wall time. Oth
 | `make mismatch` | dcmean's six mismatch samples at tt |
 | `make power-schematic` | dcmean at tt with every block on its schematic, int1 too |
 | `make model-corners` | the model bench at each corner, then the long model runs on its parameters (`doc/model_long_runs.txt`, `doc/model_spectrum.png`, `doc/model_sndr_levels.png`) |
+| `make power-breakdown` | dcmean's deck at tt and 0 FS with each block's supply pin metered (`doc/power_breakdown.txt`) |
 | `make dc-transfer` | dcmean at tt at nine inputs from -0.8 to +0.8 FS (`doc/dc_transfer.csv`, `doc/dc_transfer.png`) |
 | `make trim-sweep` | every trim code at each corner's process (`doc/trim_sweep.csv`, `doc/trim_sweep.png`) |
 | `make flow` | dsm_ctrl through the stock OpenROAD flow |
