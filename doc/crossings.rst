@@ -1199,3 +1199,1191 @@ Not run
   schematic; the runs after the mends use the extracted int1.
 - The other benches at the crossings after the mends: only the benches that missed, stab1 at
   ss_hot_lv and the gain bench were run again.
+
+Crossings of the lower-power blocks
+-----------------------------------
+
+The bias's line and starving diodes, the clock generator's output stages, the vcm block (the summer's
+node vcms, then the buffered main VCM), int2's own quarter-size inverter and the control logic's input
+thresholds changed after the runs above. Every bench that instantiates one of them was run again at
+the six crossings, outside CI, with ``python3 crossings/run.py BENCH:CROSSING ...`` (the runs of
+``make crossings``), int1 from its extraction. Figures are on the schematic of the other blocks.
+
+First set
+~~~~~~~~~
+
+clkgen and ctrl on the circuits of commit 9886029, and gain, settle, trim, stab1, stab2 and startup on
+commit ded46f3, whose main VCM was a 10 uA divider. That set missed int1_cm_stability at ss_hot_lv
+(28 cycles, with the output common mode 5.38 mV from VDD/2), which the buffered VCM below mends. gain,
+settle, trim, clkgen and ctrl were not run again on the buffered VCM.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Limit
+     - Met
+     - CPU-s
+   * - gain
+     - ss_cold_hv
+     - inv_gain 56.0623 dB
+     - at least 34
+     - met
+     - 16
+   * - gain
+     - ss_cold_hv
+     - inv_gain_hi_db 55.75 dB
+     - none
+     - printed
+     - 16
+   * - settle
+     - ss_cold_hv
+     - settle 63.209 ns
+     - at least 0, at most 90
+     - met
+     - 245
+   * - settle
+     - ss_cold_hv
+     - settle_ss_high_supply 63.209 ns
+     - at least 0, at most 90
+     - met
+     - 245
+   * - settle
+     - ss_cold_hv
+     - sign_ok 1
+     - target 1
+     - met
+     - 245
+   * - stab1
+     - ss_cold_hv
+     - int1_stability 107.241 deg
+     - at least 45
+     - met
+     - 122
+   * - stab1
+     - ss_cold_hv
+     - int1_cm_stability 7 cycles
+     - at least 0, at most 24
+     - met
+     - 122
+   * - stab1
+     - ss_cold_hv
+     - int1_cm_leak 1.7588 mV
+     - at least 0, at most 20
+     - met
+     - 122
+   * - stab2
+     - ss_cold_hv
+     - int2_stability 105.502 deg
+     - at least 45
+     - met
+     - 260
+   * - stab2
+     - ss_cold_hv
+     - int2_cm_stability 11 cycles
+     - at least 0, at most 24
+     - met
+     - 260
+   * - stab2
+     - ss_cold_hv
+     - int2_cm_leak 2.23534 mV
+     - at least 0, at most 20
+     - met
+     - 260
+   * - stab2
+     - ss_cold_hv
+     - int2_cm_stability_ss_hot 12 cycles
+     - at least 0, at most 24
+     - met
+     - 260
+   * - startup
+     - ss_cold_hv
+     - bias_startup 2.733121 us
+     - at least 0, at most 5
+     - met
+     - 213
+   * - trim
+     - ss_cold_hv
+     - trim 0.738 %
+     - at least 0, at most 8
+     - met
+     - 10
+   * - clkgen
+     - ss_cold_hv
+     - nonoverlap12_ns 2.4 ns
+     - target 1.5 to 3 ns
+     - met
+     - 60
+   * - clkgen
+     - ss_cold_hv
+     - nonoverlap21_ns 2.448 ns
+     - target 1.5 to 3 ns
+     - met
+     - 60
+   * - clkgen
+     - ss_cold_hv
+     - delay1_ns 1.638 ns
+     - target 1 to 2 ns
+     - met
+     - 60
+   * - clkgen
+     - ss_cold_hv
+     - delay2_ns 1.561 ns
+     - target 1 to 2 ns
+     - met
+     - 60
+   * - ctrl
+     - ss_cold_hv
+     - checks_failed 0
+     - target 0
+     - met
+     - 7
+   * - gain
+     - ff_hot_lv
+     - inv_gain 52.4174 dB
+     - at least 34
+     - met
+     - 15
+   * - gain
+     - ff_hot_lv
+     - inv_gain_hi_db 51.29 dB
+     - none
+     - printed
+     - 15
+   * - settle
+     - ff_hot_lv
+     - settle 55.656 ns
+     - at least 0, at most 90
+     - met
+     - 318
+   * - settle
+     - ff_hot_lv
+     - settle_ss_high_supply 53.787 ns
+     - at least 0, at most 90
+     - met
+     - 318
+   * - settle
+     - ff_hot_lv
+     - sign_ok 1
+     - target 1
+     - met
+     - 318
+   * - stab1
+     - ff_hot_lv
+     - int1_stability 100.743 deg
+     - at least 45
+     - met
+     - 116
+   * - stab1
+     - ff_hot_lv
+     - int1_cm_stability 12 cycles
+     - at least 0, at most 24
+     - met
+     - 116
+   * - stab1
+     - ff_hot_lv
+     - int1_cm_leak 1.35978 mV
+     - at least 0, at most 20
+     - met
+     - 116
+   * - stab2
+     - ff_hot_lv
+     - int2_stability 98.0426 deg
+     - at least 45
+     - met
+     - 264
+   * - stab2
+     - ff_hot_lv
+     - int2_cm_stability 9 cycles
+     - at least 0, at most 24
+     - met
+     - 264
+   * - stab2
+     - ff_hot_lv
+     - int2_cm_leak 1.93937 mV
+     - at least 0, at most 20
+     - met
+     - 264
+   * - stab2
+     - ff_hot_lv
+     - int2_cm_stability_ss_hot 9 cycles
+     - at least 0, at most 24
+     - met
+     - 264
+   * - startup
+     - ff_hot_lv
+     - bias_startup 2.924947 us
+     - at least 0, at most 5
+     - met
+     - 197
+   * - trim
+     - ff_hot_lv
+     - trim 0.958 %
+     - at least 0, at most 8
+     - met
+     - 10
+   * - clkgen
+     - ff_hot_lv
+     - nonoverlap12_ns 1.728 ns
+     - target 1.5 to 3 ns
+     - met
+     - 60
+   * - clkgen
+     - ff_hot_lv
+     - nonoverlap21_ns 1.771 ns
+     - target 1.5 to 3 ns
+     - met
+     - 60
+   * - clkgen
+     - ff_hot_lv
+     - delay1_ns 1.176 ns
+     - target 1 to 2 ns
+     - met
+     - 60
+   * - clkgen
+     - ff_hot_lv
+     - delay2_ns 1.119 ns
+     - target 1 to 2 ns
+     - met
+     - 60
+   * - ctrl
+     - ff_hot_lv
+     - checks_failed 0
+     - target 0
+     - met
+     - 6
+   * - gain
+     - ss_hot_lv
+     - inv_gain 51.6301 dB
+     - at least 34
+     - met
+     - 17
+   * - gain
+     - ss_hot_lv
+     - inv_gain_hi_db 49.53 dB
+     - none
+     - printed
+     - 17
+   * - settle
+     - ss_hot_lv
+     - settle 64.782 ns
+     - at least 0, at most 90
+     - met
+     - 239
+   * - settle
+     - ss_hot_lv
+     - settle_ss_high_supply 60.41 ns
+     - at least 0, at most 90
+     - met
+     - 239
+   * - settle
+     - ss_hot_lv
+     - sign_ok 1
+     - target 1
+     - met
+     - 239
+   * - stab1
+     - ss_hot_lv
+     - int1_stability 110.751 deg
+     - at least 45
+     - met
+     - 126
+   * - stab1
+     - ss_hot_lv
+     - int1_cm_stability 28 cycles
+     - at least 0, at most 24
+     - missed
+     - 126
+   * - stab1
+     - ss_hot_lv
+     - int1_cm_leak 5.38256 mV
+     - at least 0, at most 20
+     - met
+     - 126
+   * - stab2
+     - ss_hot_lv
+     - int2_stability 107.972 deg
+     - at least 45
+     - met
+     - 253
+   * - stab2
+     - ss_hot_lv
+     - int2_cm_stability 12 cycles
+     - at least 0, at most 24
+     - met
+     - 253
+   * - stab2
+     - ss_hot_lv
+     - int2_cm_leak 1.8519 mV
+     - at least 0, at most 20
+     - met
+     - 253
+   * - stab2
+     - ss_hot_lv
+     - int2_cm_stability_ss_hot 12 cycles
+     - at least 0, at most 24
+     - met
+     - 253
+   * - startup
+     - ss_hot_lv
+     - bias_startup 2.971708 us
+     - at least 0, at most 5
+     - met
+     - 230
+   * - trim
+     - ss_hot_lv
+     - trim 0.738 %
+     - at least 0, at most 8
+     - met
+     - 11
+   * - clkgen
+     - ss_hot_lv
+     - nonoverlap12_ns 2.619 ns
+     - target 1.5 to 3 ns
+     - met
+     - 59
+   * - clkgen
+     - ss_hot_lv
+     - nonoverlap21_ns 2.692 ns
+     - target 1.5 to 3 ns
+     - met
+     - 59
+   * - clkgen
+     - ss_hot_lv
+     - delay1_ns 1.794 ns
+     - target 1 to 2 ns
+     - met
+     - 59
+   * - clkgen
+     - ss_hot_lv
+     - delay2_ns 1.682 ns
+     - target 1 to 2 ns
+     - met
+     - 59
+   * - ctrl
+     - ss_hot_lv
+     - checks_failed 0
+     - target 0
+     - met
+     - 8
+   * - gain
+     - ff_cold_hv
+     - inv_gain 56.7054 dB
+     - at least 34
+     - met
+     - 16
+   * - gain
+     - ff_cold_hv
+     - inv_gain_hi_db 56.35 dB
+     - none
+     - printed
+     - 16
+   * - settle
+     - ff_cold_hv
+     - settle 54.125 ns
+     - at least 0, at most 90
+     - met
+     - 267
+   * - settle
+     - ff_cold_hv
+     - settle_ss_high_supply 54.125 ns
+     - at least 0, at most 90
+     - met
+     - 267
+   * - settle
+     - ff_cold_hv
+     - sign_ok 1
+     - target 1
+     - met
+     - 267
+   * - stab1
+     - ff_cold_hv
+     - int1_stability 99.4168 deg
+     - at least 45
+     - met
+     - 114
+   * - stab1
+     - ff_cold_hv
+     - int1_cm_stability 11 cycles
+     - at least 0, at most 24
+     - met
+     - 114
+   * - stab1
+     - ff_cold_hv
+     - int1_cm_leak 2.9452 mV
+     - at least 0, at most 20
+     - met
+     - 114
+   * - stab2
+     - ff_cold_hv
+     - int2_stability 97.2854 deg
+     - at least 45
+     - met
+     - 260
+   * - stab2
+     - ff_cold_hv
+     - int2_cm_stability 12 cycles
+     - at least 0, at most 24
+     - met
+     - 260
+   * - stab2
+     - ff_cold_hv
+     - int2_cm_leak 1.4704 mV
+     - at least 0, at most 20
+     - met
+     - 260
+   * - stab2
+     - ff_cold_hv
+     - int2_cm_stability_ss_hot 9 cycles
+     - at least 0, at most 24
+     - met
+     - 260
+   * - startup
+     - ff_cold_hv
+     - bias_startup 2.166932 us
+     - at least 0, at most 5
+     - met
+     - 223
+   * - trim
+     - ff_cold_hv
+     - trim 0.958 %
+     - at least 0, at most 8
+     - met
+     - 10
+   * - clkgen
+     - ff_cold_hv
+     - nonoverlap12_ns 1.619 ns
+     - target 1.5 to 3 ns
+     - met
+     - 57
+   * - clkgen
+     - ff_cold_hv
+     - nonoverlap21_ns 1.649 ns
+     - target 1.5 to 3 ns
+     - met
+     - 57
+   * - clkgen
+     - ff_cold_hv
+     - delay1_ns 1.087 ns
+     - target 1 to 2 ns
+     - met
+     - 57
+   * - clkgen
+     - ff_cold_hv
+     - delay2_ns 1.047 ns
+     - target 1 to 2 ns
+     - met
+     - 57
+   * - ctrl
+     - ff_cold_hv
+     - checks_failed 0
+     - target 0
+     - met
+     - 6
+   * - gain
+     - ss_cold_fast_passives
+     - inv_gain 54.9614 dB
+     - at least 34
+     - met
+     - 16
+   * - gain
+     - ss_cold_fast_passives
+     - inv_gain_hi_db 54.54 dB
+     - none
+     - printed
+     - 16
+   * - settle
+     - ss_cold_fast_passives
+     - settle 72.282 ns
+     - at least 0, at most 90
+     - met
+     - 239
+   * - settle
+     - ss_cold_fast_passives
+     - settle_ss_high_supply 57.112 ns
+     - at least 0, at most 90
+     - met
+     - 239
+   * - settle
+     - ss_cold_fast_passives
+     - sign_ok 1
+     - target 1
+     - met
+     - 239
+   * - stab1
+     - ss_cold_fast_passives
+     - int1_stability 143.148 deg
+     - at least 45
+     - met
+     - 116
+   * - stab1
+     - ss_cold_fast_passives
+     - int1_cm_stability 14 cycles
+     - at least 0, at most 24
+     - met
+     - 116
+   * - stab1
+     - ss_cold_fast_passives
+     - int1_cm_leak 3.8061 mV
+     - at least 0, at most 20
+     - met
+     - 116
+   * - stab2
+     - ss_cold_fast_passives
+     - int2_stability 117.838 deg
+     - at least 45
+     - met
+     - 281
+   * - stab2
+     - ss_cold_fast_passives
+     - int2_cm_stability 11 cycles
+     - at least 0, at most 24
+     - met
+     - 281
+   * - stab2
+     - ss_cold_fast_passives
+     - int2_cm_leak 2.16738 mV
+     - at least 0, at most 20
+     - met
+     - 281
+   * - stab2
+     - ss_cold_fast_passives
+     - int2_cm_stability_ss_hot 11 cycles
+     - at least 0, at most 24
+     - met
+     - 281
+   * - startup
+     - ss_cold_fast_passives
+     - bias_startup 2.579136 us
+     - at least 0, at most 5
+     - met
+     - 225
+   * - trim
+     - ss_cold_fast_passives
+     - trim 0.652 %
+     - at least 0, at most 8
+     - met
+     - 10
+   * - clkgen
+     - ss_cold_fast_passives
+     - nonoverlap12_ns 2.02 ns
+     - target 1.5 to 3 ns
+     - met
+     - 58
+   * - clkgen
+     - ss_cold_fast_passives
+     - nonoverlap21_ns 2.083 ns
+     - target 1.5 to 3 ns
+     - met
+     - 58
+   * - clkgen
+     - ss_cold_fast_passives
+     - delay1_ns 1.384 ns
+     - target 1 to 2 ns
+     - met
+     - 58
+   * - clkgen
+     - ss_cold_fast_passives
+     - delay2_ns 1.3 ns
+     - target 1 to 2 ns
+     - met
+     - 58
+   * - ctrl
+     - ss_cold_fast_passives
+     - checks_failed 0
+     - target 0
+     - met
+     - 10
+   * - gain
+     - ff_hot_slow_passives
+     - inv_gain 53.5881 dB
+     - at least 34
+     - met
+     - 14
+   * - gain
+     - ff_hot_slow_passives
+     - inv_gain_hi_db 53.02 dB
+     - none
+     - printed
+     - 14
+   * - settle
+     - ff_hot_slow_passives
+     - settle 60.122 ns
+     - at least 0, at most 90
+     - met
+     - 217
+   * - settle
+     - ff_hot_slow_passives
+     - settle_ss_high_supply 60.122 ns
+     - at least 0, at most 90
+     - met
+     - 217
+   * - settle
+     - ff_hot_slow_passives
+     - sign_ok 1
+     - target 1
+     - met
+     - 217
+   * - stab1
+     - ff_hot_slow_passives
+     - int1_stability 98.8245 deg
+     - at least 45
+     - met
+     - 129
+   * - stab1
+     - ff_hot_slow_passives
+     - int1_cm_stability 10 cycles
+     - at least 0, at most 24
+     - met
+     - 129
+   * - stab1
+     - ff_hot_slow_passives
+     - int1_cm_leak 3.43333 mV
+     - at least 0, at most 20
+     - met
+     - 129
+   * - stab2
+     - ff_hot_slow_passives
+     - int2_stability 96.145 deg
+     - at least 45
+     - met
+     - 253
+   * - stab2
+     - ff_hot_slow_passives
+     - int2_cm_stability 9 cycles
+     - at least 0, at most 24
+     - met
+     - 253
+   * - stab2
+     - ff_hot_slow_passives
+     - int2_cm_leak 2.1222 mV
+     - at least 0, at most 20
+     - met
+     - 253
+   * - stab2
+     - ff_hot_slow_passives
+     - int2_cm_stability_ss_hot 8 cycles
+     - at least 0, at most 24
+     - met
+     - 253
+   * - startup
+     - ff_hot_slow_passives
+     - bias_startup 2.988896 us
+     - at least 0, at most 5
+     - met
+     - 203
+   * - trim
+     - ff_hot_slow_passives
+     - trim 1.37 %
+     - at least 0, at most 8
+     - met
+     - 10
+   * - clkgen
+     - ff_hot_slow_passives
+     - nonoverlap12_ns 2.253 ns
+     - target 1.5 to 3 ns
+     - met
+     - 53
+   * - clkgen
+     - ff_hot_slow_passives
+     - nonoverlap21_ns 2.291 ns
+     - target 1.5 to 3 ns
+     - met
+     - 53
+   * - clkgen
+     - ff_hot_slow_passives
+     - delay1_ns 1.559 ns
+     - target 1 to 2 ns
+     - met
+     - 53
+   * - clkgen
+     - ff_hot_slow_passives
+     - delay2_ns 1.462 ns
+     - target 1 to 2 ns
+     - met
+     - 53
+   * - ctrl
+     - ff_hot_slow_passives
+     - checks_failed 0
+     - target 0
+     - met
+     - 6
+
+Second set
+~~~~~~~~~~
+
+startup, stab1 and stab2 on the circuits of commit aaf91f2 (the buffered main VCM, with the project
+rows vcm_buffer_stability and vcm_settle), and dcmean at ss_cold_hv on the same commit. dcmean at
+ss_hot_lv first stopped short on aaf91f2: READY rose three cycles late there and the run held only 126
+of the 128 bits, so dcmean's run was made 1.2 us longer (commit 33278d3) and both inputs were run
+again on that commit. The start-up bench missed vcm_settle at ss_hot_lv (5.04 us)
+and stopped on 'timestep too small' at ff_cold_hv. Both are listed in ``signoff/pending``
+(vcm-settle-ss-hot, startup-ff-cold-stop).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Crossing
+     - Figure
+     - Limit
+     - Met
+     - CPU-s
+   * - stab1
+     - ss_cold_hv
+     - int1_stability 107.241 deg
+     - at least 45
+     - met
+     - 157
+   * - stab1
+     - ss_cold_hv
+     - int1_cm_stability 11 cycles
+     - at least 0, at most 24
+     - met
+     - 157
+   * - stab1
+     - ss_cold_hv
+     - int1_cm_leak 1.0217 mV
+     - at least 0, at most 20
+     - met
+     - 157
+   * - stab2
+     - ss_cold_hv
+     - int2_stability 105.502 deg
+     - at least 45
+     - met
+     - 328
+   * - stab2
+     - ss_cold_hv
+     - int2_cm_stability 7 cycles
+     - at least 0, at most 24
+     - met
+     - 328
+   * - stab2
+     - ss_cold_hv
+     - int2_cm_leak 1.61506 mV
+     - at least 0, at most 20
+     - met
+     - 328
+   * - stab2
+     - ss_cold_hv
+     - int2_cm_stability_ss_hot 9 cycles
+     - at least 0, at most 24
+     - met
+     - 328
+   * - startup
+     - ss_cold_hv
+     - bias_startup 2.736825 us
+     - at least 0, at most 5
+     - met
+     - 323
+   * - startup
+     - ss_cold_hv
+     - vcm_buffer_stability 62.42263 deg
+     - at least 45
+     - met
+     - 323
+   * - startup
+     - ss_cold_hv
+     - vcm_settle 3.422072 us
+     - at least 0, at most 5
+     - met
+     - 323
+   * - stab1
+     - ff_hot_lv
+     - int1_stability 100.741 deg
+     - at least 45
+     - met
+     - 144
+   * - stab1
+     - ff_hot_lv
+     - int1_cm_stability 13 cycles
+     - at least 0, at most 24
+     - met
+     - 144
+   * - stab1
+     - ff_hot_lv
+     - int1_cm_leak 0.641083 mV
+     - at least 0, at most 20
+     - met
+     - 144
+   * - stab2
+     - ff_hot_lv
+     - int2_stability 98.0454 deg
+     - at least 45
+     - met
+     - 282
+   * - stab2
+     - ff_hot_lv
+     - int2_cm_stability 10 cycles
+     - at least 0, at most 24
+     - met
+     - 282
+   * - stab2
+     - ff_hot_lv
+     - int2_cm_leak 1.58509 mV
+     - at least 0, at most 20
+     - met
+     - 282
+   * - stab2
+     - ff_hot_lv
+     - int2_cm_stability_ss_hot 10 cycles
+     - at least 0, at most 24
+     - met
+     - 282
+   * - startup
+     - ff_hot_lv
+     - bias_startup 2.908639 us
+     - at least 0, at most 5
+     - met
+     - 257
+   * - startup
+     - ff_hot_lv
+     - vcm_buffer_stability 61.27304 deg
+     - at least 45
+     - met
+     - 257
+   * - startup
+     - ff_hot_lv
+     - vcm_settle 3.775508 us
+     - at least 0, at most 5
+     - met
+     - 257
+   * - stab1
+     - ss_hot_lv
+     - int1_stability 110.745 deg
+     - at least 45
+     - met
+     - 126
+   * - stab1
+     - ss_hot_lv
+     - int1_cm_stability 12 cycles
+     - at least 0, at most 24
+     - met
+     - 126
+   * - stab1
+     - ss_hot_lv
+     - int1_cm_leak 4.36537 mV
+     - at least 0, at most 20
+     - met
+     - 126
+   * - stab2
+     - ss_hot_lv
+     - int2_stability 107.979 deg
+     - at least 45
+     - met
+     - 270
+   * - stab2
+     - ss_hot_lv
+     - int2_cm_stability 9 cycles
+     - at least 0, at most 24
+     - met
+     - 270
+   * - stab2
+     - ss_hot_lv
+     - int2_cm_leak 0.601472 mV
+     - at least 0, at most 20
+     - met
+     - 270
+   * - stab2
+     - ss_hot_lv
+     - int2_cm_stability_ss_hot 9 cycles
+     - at least 0, at most 24
+     - met
+     - 270
+   * - startup
+     - ss_hot_lv
+     - bias_startup 2.971467 us
+     - at least 0, at most 5
+     - met
+     - 246
+   * - startup
+     - ss_hot_lv
+     - vcm_buffer_stability 59.32406 deg
+     - at least 45
+     - met
+     - 246
+   * - startup
+     - ss_hot_lv
+     - vcm_settle 5.038153 us
+     - at least 0, at most 5
+     - missed
+     - 246
+   * - stab1
+     - ff_cold_hv
+     - int1_stability 99.416 deg
+     - at least 45
+     - met
+     - 124
+   * - stab1
+     - ff_cold_hv
+     - int1_cm_stability 11 cycles
+     - at least 0, at most 24
+     - met
+     - 124
+   * - stab1
+     - ff_cold_hv
+     - int1_cm_leak 3.36963 mV
+     - at least 0, at most 20
+     - met
+     - 124
+   * - stab2
+     - ff_cold_hv
+     - int2_stability 97.2863 deg
+     - at least 45
+     - met
+     - 294
+   * - stab2
+     - ff_cold_hv
+     - int2_cm_stability 10 cycles
+     - at least 0, at most 24
+     - met
+     - 294
+   * - stab2
+     - ff_cold_hv
+     - int2_cm_leak 2.61839 mV
+     - at least 0, at most 20
+     - met
+     - 294
+   * - stab2
+     - ff_cold_hv
+     - int2_cm_stability_ss_hot 10 cycles
+     - at least 0, at most 24
+     - met
+     - 294
+   * - startup
+     - ff_cold_hv
+     - bias_startup: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.57037e-06, timestep = 5e-21: trouble with node "enb", tran simulation(s) aborted
+     - 
+     - not measured
+     - 146
+   * - startup
+     - ff_cold_hv
+     - vcm_buffer_stability: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.57037e-06, timestep = 5e-21: trouble with node "enb", tran simulation(s) aborted
+     - 
+     - not measured
+     - 146
+   * - startup
+     - ff_cold_hv
+     - vcm_settle: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.57037e-06, timestep = 5e-21: trouble with node "enb", tran simulation(s) aborted
+     - 
+     - not measured
+     - 146
+   * - stab1
+     - ss_cold_fast_passives
+     - int1_stability 143.152 deg
+     - at least 45
+     - met
+     - 145
+   * - stab1
+     - ss_cold_fast_passives
+     - int1_cm_stability 15 cycles
+     - at least 0, at most 24
+     - met
+     - 145
+   * - stab1
+     - ss_cold_fast_passives
+     - int1_cm_leak 2.88204 mV
+     - at least 0, at most 20
+     - met
+     - 145
+   * - stab2
+     - ss_cold_fast_passives
+     - int2_stability 117.835 deg
+     - at least 45
+     - met
+     - 305
+   * - stab2
+     - ss_cold_fast_passives
+     - int2_cm_stability 10 cycles
+     - at least 0, at most 24
+     - met
+     - 305
+   * - stab2
+     - ss_cold_fast_passives
+     - int2_cm_leak 1.85826 mV
+     - at least 0, at most 20
+     - met
+     - 305
+   * - stab2
+     - ss_cold_fast_passives
+     - int2_cm_stability_ss_hot 9 cycles
+     - at least 0, at most 24
+     - met
+     - 305
+   * - startup
+     - ss_cold_fast_passives
+     - bias_startup 2.591199 us
+     - at least 0, at most 5
+     - met
+     - 287
+   * - startup
+     - ss_cold_fast_passives
+     - vcm_buffer_stability 50.73774 deg
+     - at least 45
+     - met
+     - 287
+   * - startup
+     - ss_cold_fast_passives
+     - vcm_settle 3.661397 us
+     - at least 0, at most 5
+     - met
+     - 287
+   * - stab1
+     - ff_hot_slow_passives
+     - int1_stability 98.8229 deg
+     - at least 45
+     - met
+     - 134
+   * - stab1
+     - ff_hot_slow_passives
+     - int1_cm_stability 16 cycles
+     - at least 0, at most 24
+     - met
+     - 134
+   * - stab1
+     - ff_hot_slow_passives
+     - int1_cm_leak 2.95307 mV
+     - at least 0, at most 20
+     - met
+     - 134
+   * - stab2
+     - ff_hot_slow_passives
+     - int2_stability 96.1455 deg
+     - at least 45
+     - met
+     - 262
+   * - stab2
+     - ff_hot_slow_passives
+     - int2_cm_stability 11 cycles
+     - at least 0, at most 24
+     - met
+     - 262
+   * - stab2
+     - ff_hot_slow_passives
+     - int2_cm_leak 1.80418 mV
+     - at least 0, at most 20
+     - met
+     - 262
+   * - stab2
+     - ff_hot_slow_passives
+     - int2_cm_stability_ss_hot 11 cycles
+     - at least 0, at most 24
+     - met
+     - 262
+   * - startup
+     - ff_hot_slow_passives
+     - bias_startup 2.964861 us
+     - at least 0, at most 5
+     - met
+     - 262
+   * - startup
+     - ff_hot_slow_passives
+     - vcm_buffer_stability 64.98399 deg
+     - at least 45
+     - met
+     - 262
+   * - startup
+     - ff_hot_slow_passives
+     - vcm_settle 3.075405 us
+     - at least 0, at most 5
+     - met
+     - 262
+   * - dcmean
+     - ss_cold_hv, 0.0 FS
+     - dc_mean 0 FS
+     - at least 0, at most 0.02
+     - met
+     - 1149
+   * - dcmean
+     - ss_cold_hv, 0.0 FS
+     - power 64.86 uW
+     - at least 0, at most 170
+     - met, bounded at tt only
+     - 1149
+   * - dcmean
+     - ss_cold_hv, 0.0 FS
+     - model_agreement 0 FS
+     - at least 0, at most 0.01
+     - met
+     - 1149
+   * - dcmean
+     - ss_cold_hv, 0.0 FS
+     - power_budget 64.86 uW
+     - at least 0, at most 70
+     - met
+     - 1149
+   * - dcmean
+     - ss_cold_hv, 0.5 FS
+     - dc_mean 0 FS
+     - at least 0, at most 0.02
+     - met
+     - 812
+   * - dcmean
+     - ss_cold_hv, 0.5 FS
+     - power 64.32 uW
+     - at least 0, at most 170
+     - met, bounded at tt only
+     - 812
+   * - dcmean
+     - ss_cold_hv, 0.5 FS
+     - model_agreement 0 FS
+     - at least 0, at most 0.01
+     - met
+     - 812
+   * - dcmean
+     - ss_cold_hv, 0.5 FS
+     - power_budget 64.32 uW
+     - at least 0, at most 70
+     - met
+     - 812
+   * - dcmean
+     - ss_hot_lv, 0.0 FS
+     - dc_mean 0 FS
+     - at least 0, at most 0.02
+     - met
+     - 650
+   * - dcmean
+     - ss_hot_lv, 0.0 FS
+     - power 65.94 uW
+     - at least 0, at most 170
+     - met, bounded at tt only
+     - 650
+   * - dcmean
+     - ss_hot_lv, 0.0 FS
+     - model_agreement 0 FS
+     - at least 0, at most 0.01
+     - met
+     - 650
+   * - dcmean
+     - ss_hot_lv, 0.0 FS
+     - power_budget 65.94 uW
+     - at least 0, at most 70
+     - met
+     - 650
+   * - dcmean
+     - ss_hot_lv, 0.5 FS
+     - dc_mean 0 FS
+     - at least 0, at most 0.02
+     - met
+     - 640
+   * - dcmean
+     - ss_hot_lv, 0.5 FS
+     - power 65.57 uW
+     - at least 0, at most 170
+     - met, bounded at tt only
+     - 640
+   * - dcmean
+     - ss_hot_lv, 0.5 FS
+     - model_agreement 0 FS
+     - at least 0, at most 0.01
+     - met
+     - 640
+   * - dcmean
+     - ss_hot_lv, 0.5 FS
+     - power_budget 65.57 uW
+     - at least 0, at most 70
+     - met
+     - 640
