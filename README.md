@@ -9,7 +9,8 @@ inverter's modest gain and swing are enough. Each input gate of an inverter hang
 refreshed every cycle from a replica. The common mode of each integrator is held by two integrating
 paths: a small capacitor a side (Ccm) drains the virtual ground towards VCM every cycle, and a
 switched-capacitor common-mode loop moves the reference of the floating biases until the output common
-mode sits at VDD/2.
+mode sits at VDD/2. VCM comes from a high-resistance divider through a two-stage buffer, and the
+summer's resets go to a mid-supply node of their own (vcms), which takes the comparator's kickback.
 
 ```
  VINP/VINN --+--> [int1] --x1--> [int2] --x2--+
@@ -26,35 +27,38 @@ mode sits at VDD/2.
 ## Results
 
 The figures below were made by the clean-clone sign-off run (`.ci/run`, empty HOME, 8 cores) of
-commit df86bca. int1 is simulated from its drawn and extracted layout in every bench that
+commit afeda99. int1 is simulated from its drawn and extracted layout in every bench that
 instantiates it (int1's phase margin and the model's phi2 crossover use its schematic parts, as
 `signoff/pending` lists); the other blocks are schematics with estimated wire and plate loads. The
-model rows come from the model bench at each corner, with int1's gain and inverter noise taken from
-the extraction; the model's noise is an estimate from .noise. That run ended with SIGNOFF PASS for
-int1 (DRC, LVS, extraction, its gain row and its layout fault) and SIGNOFF PASS for watdsm (23 of 23
-items of its spec check, its three planted faults caught). Only SIGNOFF PASS is a sign-off. The run's
-wall time was 1772 s. The clean-clone run of commit c5c1c76, after a clean-up of the benches' code,
-gave the same figures and verdicts in 2199 s; its whole-modulator runs used more CPU time (9.9 to 11.5
-CPU-minutes a first try, over the plan's 9, `signoff/pending`).
+model rows come from the model bench at each corner, with int1's gain, inverter noise and settling
+step taken from the extraction; the model's noise is an estimate from .noise. That run ended with
+SIGNOFF PASS for int1 (DRC, LVS, extraction, its gain row and its layout fault) and SIGNOFF PASS for
+watdsm (26 of 26 items of its spec check, its three planted faults caught). Only SIGNOFF PASS is a
+sign-off. The run's wall time was 2737 s, over the 30 minutes aimed at (`doc/verification.rst`).
 
 | Figure | Limit | tt | ss_cold | ff_hot | View, bench |
 |---|---|---|---|---|---|
-| DC mean error at -0.5 / 0 / +0.5 FS | within 0.02 FS | 0.00048 / 0.00000 / 0.00000 FS | 0.00048 / 0.00048 / 0.00048 FS | 0.00048 / 0.00000 / 0.00000 FS | extracted int1, dcmean |
-| Model against transistors on those means | within 0.01 FS | 0.00048 / 0.00000 / 0.00000 FS | 0.00048 / 0.00048 / 0.00048 FS | 0.00048 / 0.00000 / 0.00000 FS | model and extracted int1, dcmean |
-| Supply power from VDD and VREFP at -0.5 / 0 / +0.5 FS | at most 170 uW (tt) | 105.9 / 106.5 / 106.1 uW | 82.4 / 82.8 / 82.4 uW | 143.7 / 144.2 / 143.7 uW | extracted int1, dcmean |
-| DC mean error at 0 FS with mismatch, six seeds | within 0.02 FS | seeds 1 to 6: 0.00337, 0.00048, 0.00096, 0.00144, 0.00048, 0.00048 FS | | | extracted int1, dcmean |
-| First-integrator inverter DC gain | at least 34 dB | 53.85 dB | 55.41 dB | 53.36 dB | extracted int1, gain |
-| First-integrator settling, 1.7 FS step | at most 90 ns | 58.3 ns | 73.3 ns | 54.3 ns | extracted int1, settle |
-| Inverter loop phase margin, int1 / int2 | at least 45 deg | 103.2 / 125.0 deg | 139.7 / 121.3 deg | 99.0 / 111.7 deg | schematic, stab1, stab2 |
-| Common-mode recovery from 100 mV of charge on Ci, int1 / int2 | at most 24 cycles | 8 / 9 | 8 / 8 | 13 / 10 | stab1, stab2 |
-| Output common-mode error with 10 nA (int1) and 1 nA (int2) drawn from the virtual grounds, int1 / int2 | at most 20 mV (project's own row) | 1.90 / 1.18 mV | 3.43 / 1.59 mV | 3.26 / 1.41 mV | stab1, stab2 |
-| Bias start-up (VCM settling) | at most 5 us | 1.71 (3.29) us | 2.51 (4.39) us | 2.93 (3.96) us | schematic, startup |
-| Quiescent current after trim (code) | within 8 % | 0.43 % (8) | 0.73 % (12) | 0.96 % (4) | extracted int1, trim |
+| DC mean error at -0.5 / 0 / +0.5 FS | within 0.02 FS | 0.00048 / 0.00000 / 0.00000 FS | 0.00096 / 0.00048 / 0.00000 FS | 0.00048 / 0.00000 / 0.00000 FS | extracted int1, dcmean |
+| Model against transistors on those means | within 0.01 FS | 0.00048 / 0.00000 / 0.00000 FS | 0.00096 / 0.00048 / 0.00000 FS | 0.00048 / 0.00000 / 0.00000 FS | model and extracted int1, dcmean |
+| Supply power from VDD and VREFP at -0.5 / 0 / +0.5 FS | at most 170 uW (tt) | 65.25 / 65.66 / 65.25 uW | 49.62 / 50.01 / 49.60 uW | 91.22 / 91.68 / 91.20 uW | extracted int1, dcmean |
+| The same against the plan's budget | at most 70 uW at tt (project's own row) | 65.66 uW | | | extracted int1, dcmean |
+| DC mean error at 0 FS with mismatch, six seeds | within 0.02 FS | seeds 1 to 6: 0.00144, 0.00433, 0.00192, 0.00385, 0.00385, 0.00192 FS | | | extracted int1, dcmean |
+| First-integrator inverter DC gain | at least 34 dB | 53.76 dB | 55.15 dB | 53.36 dB | extracted int1, gain |
+| First-integrator settling, the larger of the 1.7 FS step from reset and the 1 FS step from a displaced output | at most 90 ns | 58.0 ns | 84.9 ns | 53.8 ns | extracted int1, settle |
+| Inverter loop phase margin, int1 / int2 | at least 45 deg | 103.2 / 100.7 deg | 140.0 / 116.5 deg | 99.1 / 96.7 deg | schematic, stab1, stab2 |
+| Common-mode recovery from 100 mV of charge on Ci, int1 / int2 | at most 24 cycles | 13 / 8 | 9 / 9 | 13 / 10 | stab1, stab2 |
+| Output common-mode error with 10 nA (int1) and 1 nA (int2) drawn from the virtual grounds, int1 / int2 | at most 20 mV (project's own row) | 1.04 / 1.31 mV | 1.89 / 1.09 mV | 3.04 / 2.44 mV | stab1, stab2 |
+| Bias start-up | at most 5 us | 2.23 us | 3.29 us | 2.80 us | schematic, startup |
+| VCM settling from start-up | at most 5 us (project's own row) | 3.27 us | 4.69 us | 3.47 us | schematic, startup |
+| VCM buffer phase margin | at least 45 deg (project's own row) | 60.9 deg | 53.4 deg | 64.1 deg | schematic, startup |
+| Quiescent current after trim (code) | within 8 % | 0.43 % (8) | 0.74 % (12) | 0.96 % (4) | extracted int1, trim |
 | Model peak SQNR, ideal integrators | 80 to 95 dB | 87.6 dB | 87.6 dB | 87.6 dB | model; model |
-| Model peak SNDR in 20 kHz (level) | at least 68 dB; 74 dB stretch | 85.19 dB (-1 dBFS) | 85.28 dB (-1.5 dBFS) | 84.47 dB (-1.5 dBFS) | model, noise an estimate from .noise; model |
-| Model dynamic range in 20 kHz | 76 dB stretch | 87.71 dB | 87.81 dB | 87.31 dB | model, noise an estimate from .noise; model |
-| Settling at ss, 1.32 V, -40 C | at most 90 ns (project's own row) | | 60.8 ns | | extracted int1, settle |
-| int2 common-mode recovery at ss, 1.14 V, 85 C | at most 24 cycles (project's own row) | | 12 | | schematic, stab2 |
+| Model peak SNDR in 20 kHz, mean of six seeds (level) | at least 68 dB; 74 dB stretch | 82.81 dB (-1 dBFS) | 83.57 dB (-1.5 dBFS) | 82.67 dB (-1 dBFS) | model, noise an estimate from .noise; model |
+| Model dynamic range in 20 kHz | 76 dB stretch | 85.47 dB | 86.56 dB | 85.18 dB | model, noise an estimate from .noise; model |
+| Model refresh noise of int1's batteries, beside the kT/C of Cs1 and Ccm1, in band | printed | -92.60 / -94.49 dBFS^2 | -93.71 / -95.55 dBFS^2 | -92.13 / -94.10 dBFS^2 | model; model |
+| Model usable input range | printed | -85.5 to -1 dBFS | -86.6 to -1 dBFS | -85.2 to -1 dBFS | model; model |
+| Settling at ss, 1.32 V, -40 C | at most 90 ns (project's own row) | | 63.2 ns | | extracted int1, settle |
+| int2 common-mode recovery at ss, 1.14 V, 85 C | at most 24 cycles (project's own row) | | 9 | | schematic, stab2 |
 
 | Logic figure (dsm_ctrl) | Limit | Value | View, bench |
 |---|---|---|---|
@@ -65,12 +69,36 @@ CPU-minutes a first try, over the plan's 9, `signoff/pending`).
 
 The largest droop of VREFP within a cycle was 0.0024 mV (dcmean, with the pin fed through 10 Ohm and
 100 nF). The trim is set once, at 27 C and 1.2 V, and the rows above are judged with that code at the
-corner. The common-mode loops meet their rows; at ff_hot they remove 0.35 (int1) and 0.45 (int2) of
-the error a cycle, under the 0.5 aimed at. The four planted faults are caught: int1 with one
+corner. The common-mode loops meet their rows; at ff_hot int1's removes 0.42 of the error a cycle,
+under the 0.5 aimed at, and int2's 0.65. The four planted faults are caught: int1 with one
 capacitor's top plates cut off fails LVS; int2 with its CMFB inputs swapped fails int2_cm_stability
-(999 cycles); the summer with cb3's size on its a1 capacitors fails model_sndr (29.99 dB at tt); and
+(999 cycles); the summer with cb3's size on its a1 capacitors fails model_sndr (29.67 dB at tt); and
 dsm_ctrl released from the first flop of its synchroniser fails logic_bench (163441 failures). The
-DC transfer on transistors at nine inputs, the model's long spectra and SNDR against input level, and
+model's usable range runs from minus its dynamic range up to the highest level whose seed-mean SNDR
+stays within 3 dB of the peak, and the dynamic range rows come from the model bench's own sweep.
+
+### Power
+
+dcmean measures the macro's supply power from VDD and VREFP; dsm_ctrl's gates run in Icarus and draw
+nothing there, so their power is the stock flow's: 5.18 uW at the slow corner and 7.79 uW at the fast
+one (`make flow`). The macro takes 65.66 uW at tt on dcmean's figure above, about 70.8 to 73.5 uW
+with dsm_ctrl, against 106.5 uW on dcmean's figure at commit 4d31450. Each block's share at tt and
+0 FS, from `make power-breakdown` on the circuits of commit aaf91f2 (`doc/power_breakdown.txt`,
+extracted int1), is:
+
+| Block | Power at tt |
+|---|---|
+| int1 (two inverters at 8 uA, CMFB, DAC) | 22.55 uW |
+| bias and replicas | 20.54 uW |
+| clkgen, with the switch gates that it drives | 10.33 uW |
+| int2 (two inverters at 1.64 uA, CMFB) | 5.60 uW |
+| vcm (buffered VCM, vcms) | 3.88 uW |
+| VREFP (DAC charge) | 1.35 uW |
+| comparator | 1.28 uW |
+| ctrl's output buffers | 0.12 uW |
+| total, as dcmean measures it | 65.66 uW |
+
+The DC transfer on transistors at nine inputs, the model's long spectra and SNDR against input level, and
 the trim sweep are make targets whose recorded results are in `doc/`; `doc/datasheet.rst` has them
 all, and `doc/verification.rst` has what CI simulates and what it costs.
 
