@@ -41,27 +41,29 @@ with the load on the machine.
      - 1.2
    * - settle
      - settle: 3 corners; settle_ss_high_supply: 1
-     - 2.5
-     - ``python3 crossings/run.py settle:ss_cold_hv`` on commit 490ac8e (152 s, beside three
-       other runs)
-     - 10
+     - 2.7
+     - ``python3 crossings/run.py settle:ff_hot_lv`` on commit ded46f3 (318 s for the crossing's two
+       runs, the settle row and settle_ss_high_supply, beside four other runs)
+     - 10.8
    * - stab1
      - int1_stability, int1_cm_stability and int1_cm_leak share: 3 corners
-     - 1.9
-     - ``signoff sim signoff/watdsm.toml stab1 --corner ss_cold --samples 0`` on commit 7949086 (114 s)
-     - 5.7
+     - 2.6
+     - ``python3 crossings/run.py stab1:ss_cold_hv`` on commit aaf91f2 (157 s, beside five other runs)
+     - 7.8
    * - stab2
      - int2_stability, int2_cm_stability and int2_cm_leak share: 3 corners; int2_cm_stability_ss_hot:
        1; the fault int2_cmfb_swapped: 3
-     - 2.5
-     - ``python3 crossings/run.py stab2:ss_hot_lv`` on commit 591a1a3 (146 s, beside three other
-       runs)
-     - 17.5
+     - 2.7
+     - ``python3 crossings/run.py stab2:ss_cold_hv`` on commit aaf91f2 (328 s for the crossing's two
+       runs, with int2's gain deck, beside five other runs)
+     - 19
    * - startup
-     - bias_startup: 3 corners
-     - 1.5
-     - ``signoff sim signoff/watdsm.toml startup --corner ff_hot --samples 0`` on commit 7949086 (90 s)
-     - 4.5
+     - bias_startup, vcm_buffer_stability and vcm_settle share: 3 corners
+     - 5.4
+     - ``python3 crossings/run.py startup:ss_cold_hv`` on commit aaf91f2 (323 s, beside five other
+       runs); the bench now clocks its second copy with the summer and comparator and runs the VCM
+       buffer's ac
+     - 16
    * - trim
      - trim: 3 corners
      - 0.15
@@ -69,10 +71,10 @@ with the load on the machine.
      - 0.5
    * - model
      - model_sqnr_ideal, model_sndr and the two stretch rows share: 3 corners; the fault summer_a1_cap: 3
-     - 0.4
-     - ``signoff sim signoff/watdsm.toml model --corner ff_hot --samples 0`` on commit 4fc803c (24.1 s,
-       beside seven other runs)
-     - 2.4
+     - 1.8
+     - ``make model-corners`` at commit 65a0b5c (92 to 108 s a corner, with the short settling step),
+       and the int2 gain deck added since (a few seconds)
+     - 10.8
    * - rtl
      - logic_bench: 1; the fault dsm_ctrl_one_flop_sync: 1
      - 0.03
@@ -84,43 +86,42 @@ with the load on the machine.
      - ``make flow`` on commit a56b36e (55.5 s)
      - 0.9
    * - dcmean
-     - dc_mean, dc_mean_tt, power and model_agreement share 3 inputs x 3 corners = 9; dc_mean_mismatch
-       6 samples at tt, 0 FS = 6; in all 15
-     - 11.5
-     - the clean-clone run of commit c5c1c76: ``cpu_s`` of each run, the whole command with its trim
-       search and the agreement's op and ac runs, 593 to 692 s for the twelve runs that finished on
-       their first try, 177 CPU-minutes in all with the three retries (the run of commit df86bca:
-       462 to 489 s, 132 in all)
-     - 177
+     - dc_mean, dc_mean_tt, power, power_budget and model_agreement share 3 inputs x 3 corners = 9;
+       dc_mean_mismatch 6 samples at tt, 0 FS = 6; in all 15
+     - 10.9
+     - the clean-clone run of commit afeda99: ``cpu_s`` of each run, the whole command with its trim
+       search and the agreement's op and ac runs, 591 to 655 s for the thirteen runs that finished on
+       their first try, 812 s for ss_cold at -0.5 FS with one retry and 1437 s for mismatch sample 4
+       with two, 174 CPU-minutes in all
+     - 174
    * - clkgen, comparator, ctrl, trimsweep
      - no row: 0 (``make bench`` and ``make trim-sweep`` only)
      -
      -
      - 0
    * - total
-     - 53 bench runs, int1's checks and the faults
+     - 50 bench runs with the faults' reruns, and int1's checks
      -
      -
-     - about 220
+     - about 241
 
-A whole-modulator run that ngspice stops is run again with another truncation-error factor
-(``benches/spice.py``), which adds up to one more run's time. In the clean-clone run of commit
-df86bca three of the fifteen did so (tt at -0.5 FS and mismatch samples 1 and 5, the same three as
-in the run of commit 7949086, since a run's trajectory is fixed by its deck), and the dcmean row above
-includes them (``doc/notes/sim-nan-retry.md``).
+A whole-modulator run that ngspice stops is run again with another truncation-error factor, then
+with reltol 1e-4 (``benches/spice.py``), which adds up to two more runs' time. In the clean-clone run
+of commit afeda99 two of the fifteen did so: ss_cold at -0.5 FS once, and mismatch sample 4 twice,
+where klu found no operating point on the first two tries and the third took 24 CPU-minutes
+(``doc/notes/sim-dcmean-op-klu-sample.md``). The dcmean row above includes them.
 
 The plan's CPU table holds about 200 CPU-minutes for the whole specification, with a
-whole-modulator run at 9 CPU-minutes at most, all included. In the clean-clone run of commit df86bca
-each whole-modulator run took at most 8.1 CPU-minutes on its first try, and the table comes to about
-175 CPU-minutes with the three retries, inside the plan's total. CPU time moves with the state of the
-machine: the clean-clone run of commit c5c1c76, with the same deck and the same figures, took 9.9 to
-11.5 CPU-minutes a first try and 177 CPU-minutes for the fifteen runs with their three retries, so
-the table came to about 220, over the plan's total (``signoff/pending``, dcmean-cpu). The same command
-beside other work took up to 9.4 CPU-minutes at ss_cold (``doc/notes/sim-dcmean-step-tries.md``) and
-10.7 at tt (``make dc-transfer``, five runs side by side). A 2-core machine would need about 90 to
-115 minutes, close to CI's 120 at the upper end.
+whole-modulator run at 9 CPU-minutes at most, all included. The table above comes to about 241
+CPU-minutes, over that total: the whole-modulator runs took 9.8 to 10.9 CPU-minutes a first try, and
+the start-up bench (a clocked second copy with the summer and comparator, and the VCM buffer's ac),
+stab2 (int2's gain deck) and the model bench (its settling step) grew with this release's blocks. A
+2-core machine would need about 125 minutes for it, over CI's 120; on 8 cores it fits. Both are listed
+in ``signoff/pending`` (dcmean-cpu, ci-cpu).
 
-The clean-clone run of commit df86bca (``.ci/run``, empty HOME, 8 cores) took 1772 s of wall time,
-29.5 minutes, inside the 30 aimed at; signoff's own check times were 1520 s for watdsm's spec rows
-and 217 s for its three faults. The clean-clone run of commit c5c1c76 took 2199 s, 36.7 minutes,
-inside 45 and over the 30 aimed at. Both ended with SIGNOFF PASS for both configurations.
+The clean-clone run of commit afeda99 (``.ci/run``, empty HOME, 8 cores) took 2737 s of wall time,
+45.6 minutes, over the 30 aimed at and the 35 to 40 allowed for. For its first ten minutes four other
+whole-modulator runs of the crossings shared the machine, and mismatch sample 4's third try, which
+started 17 minutes in, finished last. signoff's own check times were 2385 s for watdsm's spec rows
+and 306 s for its three faults. It ended with SIGNOFF PASS for both configurations. The clean-clone
+runs of commits df86bca and c5c1c76 took 1772 s and 2199 s.
