@@ -130,7 +130,7 @@ With VREFP tied to VDD the full scale follows the supply. A reference below VDD 
 ss, 1.14 V, -40 C with VREFP at 1.0 V, and met the DC-mean row at 0 and +0.5 FS (``make crossings
 CROSSINGS=`` on commit 8babae7, schematic, in *Crossings*, section Results). The largest droop of VREFP
 within a clock cycle was 0.0024 mV with the feed above (dcmean in the clean-clone run of commit
-df86bca, extracted int1), so the macro has no decoupling capacitor of its own on VREFP.
+afeda99, extracted int1), so the macro has no decoupling capacitor of its own on VREFP.
 
 The trim is set once for each part, at 27 C and 1.2 V, and the code then stays for every supply and
 temperature. Each first-integrator inverter carries (22 + code)/30 of the bias block's reference,
@@ -149,7 +149,7 @@ over the corners that the row is judged at. int1 is the drawn first integrator, 
 reads "extracted int1" the other blocks are schematics with estimated wire and plate loads. The runs
 are these:
 
-- ``.ci/run`` df86bca is the clean-clone sign-off run of commit df86bca (``.ci/run``, empty HOME,
+- ``.ci/run`` afeda99 is the clean-clone sign-off run of commit afeda99 (``.ci/run``, empty HOME,
   8 cores), which runs ``signoff run`` on ``signoff/int1.toml`` and ``signoff/watdsm.toml``. It ran
   every row below except the untrimmed spread and the schematic power.
 - The untrimmed spread comes from ``make trim-sweep`` at commit 390dde5, and the schematic power from
@@ -168,32 +168,33 @@ are these:
      - at least 34 dB
      - 53.36 dB (ff_hot)
      - extracted int1
-     - ``.ci/run`` df86bca
-   * - First-integrator settling to 0.1 % of a 1.7 FS step
+     - ``.ci/run`` afeda99
+   * - First-integrator settling to 0.1 %, the larger of the 1.7 FS step from reset and the 1 FS step
+       from a displaced output
      - at most 90 ns
-     - 73.3 ns (ss_cold)
+     - 84.9 ns (ss_cold, the 1.7 FS step; 80.5 ns for the 1 FS step)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - DC mean error at -0.5, 0 and +0.5 FS, typical
      - within 0.02 FS
      - 0.00048 FS (tt)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - DC mean error at -0.5, 0 and +0.5 FS, every corner
      - within 0.02 FS
-     - 0.00048 FS (tt, ss_cold, ff_hot)
+     - 0.00096 FS (ss_cold, -0.5 FS)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - DC mean error at 0 FS with mismatch, six seeds
      - within 0.02 FS
-     - 0.00337 FS (tt, seed 1)
+     - 0.00433 FS (tt, seed 2)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Quiescent current of a first-integrator inverter after trim (code)
      - within 8 %
      - 0.96 % (ff_hot, code 4)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Untrimmed spread of that current at code 8
      - printed
      - -12.3 % (ss_cold) to +16.3 % (ff_hot)
@@ -201,134 +202,151 @@ are these:
      - ``make trim-sweep`` at 390dde5
    * - Drift of that current with supply and temperature
      - printed
-     - -22.6 % (ss_cold, 1.14 V, -40 C) to +20.8 % (ff_hot, 1.32 V, 85 C) from the trimmed current
+     - -22.6 % (ss_cold, 1.14 V, -40 C) to +20.7 % (ff_hot, 1.32 V, 85 C) from the trimmed current
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Supply power from VDD and VREFP at -0.5, 0 and +0.5 FS, typical
      - at most 170 uW
-     - 106.5 uW (tt, 0 FS)
+     - 65.66 uW (tt, 0 FS)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - The same, every block on its schematic
      - at most 170 uW
-     - 104.0 uW (tt, 0 FS)
+     - 104.0 uW (tt, 0 FS), on the circuits before this release's power work; not run again
      - schematic
      - ``make power-schematic`` at 591a1a3
    * - Supply power at the other corners
      - printed
-     - 144.2 uW (ff_hot, 0 FS)
+     - 91.68 uW (ff_hot, 0 FS)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Model peak SQNR with ideal integrators
      - 80 to 95 dB
      - 87.60 dB at -3 dBFS (every corner)
      - model
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Model peak SNDR in 20 kHz
      - at least 68 dB
-     - 84.47 dB at -1.5 dBFS (ff_hot)
+     - 82.67 dB at -1 dBFS (ff_hot), each level the mean of six seeds
      - model, noise an estimate from .noise
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Model against transistors on the three DC means
      - within 0.01 FS
-     - 0.00048 FS (tt at -0.5 FS; ss_cold at every input; ff_hot at -0.5 FS)
+     - 0.00096 FS (ss_cold at -0.5 FS)
      - model and extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Model peak SNDR, stretch
      - at least 74 dB
-     - 84.47 dB (ff_hot)
+     - 82.67 dB (ff_hot)
      - model, noise an estimate from .noise
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Model dynamic range in 20 kHz, stretch
      - at least 76 dB
-     - 87.31 dB (ff_hot)
+     - 85.18 dB (ff_hot)
      - model, noise an estimate from .noise
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Inverter loop phase margin, first integrator
      - at least 45 deg
-     - 99.0 deg (ff_hot)
+     - 99.1 deg (ff_hot)
      - int1's schematic parts
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Inverter loop phase margin, second integrator
      - at least 45 deg
-     - 111.7 deg (ff_hot)
+     - 96.7 deg (ff_hot)
      - schematic
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - First-integrator common-mode recovery from 100 mV of charge on Ci1
      - at most 24 cycles
-     - 13 cycles (ff_hot)
+     - 13 cycles (tt, ff_hot)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Second-integrator common-mode recovery from 100 mV of charge on Ci2
      - at most 24 cycles
      - 10 cycles (ff_hot)
      - schematic
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Bias start-up from zero
      - at most 5 us
-     - 2.93 us (ff_hot)
+     - 3.29 us (ss_cold)
      - schematic
-     - ``.ci/run`` df86bca
-   * - VCM settling from start-up
-     - printed
-     - 4.39 us (ss_cold)
+     - ``.ci/run`` afeda99
+   * - VCM settling from start-up (project's row)
+     - at most 5 us
+     - 4.69 us (ss_cold)
      - schematic
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Logic testbench failures
      - 0
      - 0
      - RTL in Icarus
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Logic setup slack, slow corner, 5 % derate
      - at least 0 ns
      - 87.08 ns (slow)
      - the flow's routed layout
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Logic hold slack, fast corner, 5 % derate
      - at least 0 ns
      - 0.15 ns (fast)
      - the flow's routed layout
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Logic route violations
      - 0
      - 0
      - the flow's routed layout
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Output common-mode error, 10 nA drawn from each first-integrator virtual ground (project's row)
      - at most 20 mV
-     - 3.43 mV (ss_cold)
+     - 3.04 mV (ff_hot)
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Output common-mode error, 1 nA drawn from each second-integrator virtual ground (project's
        row)
      - at most 20 mV
-     - 1.59 mV (ss_cold)
+     - 2.44 mV (ff_hot)
      - schematic
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - First-integrator settling at ss, 1.32 V, -40 C (project's row)
      - at most 90 ns
-     - 60.8 ns
+     - 63.2 ns
      - extracted int1
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
    * - Second-integrator common-mode recovery at ss, 1.14 V, 85 C (project's row)
      - at most 24 cycles
-     - 12 cycles
+     - 9 cycles
      - schematic
-     - ``.ci/run`` df86bca
+     - ``.ci/run`` afeda99
+   * - Supply power at tt against the plan's budget (project's row)
+     - at most 70 uW
+     - 65.66 uW (0 FS)
+     - extracted int1
+     - ``.ci/run`` afeda99
+   * - VCM buffer loop phase margin (project's row)
+     - at least 45 deg
+     - 53.4 deg (ss_cold)
+     - schematic
+     - ``.ci/run`` afeda99
+   * - Second-integrator inverter DC gain
+     - printed (at least 34 dB asked of int1's)
+     - 56.1 dB (ff_hot)
+     - schematic
+     - ``.ci/run`` afeda99
 
 The DC mean is the triangular-weighted mean of 128 DOUT bits, taken from 32 cycles after the
 integrators are released, with no offset trim. Gain, settling and every whole-modulator row use the
 trim code chosen at 27 C and 1.2 V. The power is the average over the 128 measured cycles. The clean-clone run
-ended with SIGNOFF PASS for ``signoff/int1.toml`` and for ``signoff/watdsm.toml`` (23 of 23 spec
-items, three planted faults caught), in 1772 s of wall time.
+ended with SIGNOFF PASS for ``signoff/int1.toml`` and for ``signoff/watdsm.toml`` (26 of 26 spec
+items, three planted faults caught), in 2737 s of wall time.
 
-At ff_hot the common-mode feedback removes 0.35 (int1, extracted) and 0.45 (int2) of the output
-error each cycle (``.ci/run`` df86bca), under the half that the plan aims for. This is listed in
-``signoff/pending``, and the locked common-mode rows are met at every corner.
+At ff_hot the first integrator's common-mode feedback removes 0.42 of the output error each cycle
+(extracted int1, ``.ci/run`` afeda99), under the half that the plan aims for; the second's removes
+0.50 to 0.65 at the three corners. This is listed in ``signoff/pending``, and the locked common-mode
+rows are met at every corner.
 
-The model's parameters come from the model bench at each corner. int1's DC gain and its inverters' noise are taken
-from its extraction. Its phi2 loop crossover, from which the settling and the noise bandwidth follow,
-is taken on int1's schematic parts. The capacitors come from the kit's MIM model at the drawn sizes and the loop
+The model's parameters come from the model bench at each corner. int1's DC gain, its inverters' noise
+and its settling step are taken from its extraction. Its phi2 loop crossover, which with the step's
+tail sets the noise bandwidth, is taken on int1's schematic parts. int2's gain and current come from
+its own gain deck. The capacitors come from the kit's MIM model at the drawn sizes and the loop
 coefficients from the summer's schematic.
 
 Power
@@ -419,29 +437,38 @@ noise is an estimate built from the following parts:
      - ss_cold
      - ff_hot
    * - First-integrator inverter, white input noise (nV/rtHz)
-     - 7.59
-     - 6.50
+     - 7.58
+     - 6.48
      - 8.51
    * - The same at 1 kHz, white and 1/f (nV/rtHz)
-     - 113.7
-     - 102.6
-     - 123.8
+     - 114.3
+     - 102.7
+     - 124.6
    * - Sampled noise at the first integrator's input, rms each cycle (uFS)
-     - 229.4
-     - 232.1
-     - 241.0
+     - 235.5
+     - 194.4
+     - 246.4
+   * - kT/C of Cs1 and Ccm1 in band (dBFS^2)
+     - -94.49
+     - -95.55
+     - -94.10
+   * - Refresh noise of int1's batteries in band (dBFS^2)
+     - -92.60
+     - -93.71
+     - -92.13
    * - Comparator noise referred to the loop's sum, rms (mFS)
      - 4.23
      - 3.75
      - 4.41
-   * - In-band noise at the peak-SNDR level (dBFS^2)
-     - -89.2
-     - -89.8
-     - -89.0
+   * - In-band noise at the peak-SNDR level, seed 0 (dBFS^2)
+     - -87.4
+     - -88.1
+     - -86.5
 
 All figures are model figures with the noise an estimate from .noise, printed by the model bench in
-``.ci/run`` df86bca and again by ``make model-corners`` at commit 199287a (the last row from its
-record ``doc/model_long_runs.txt``). The first three rows come from the extracted int1.
+``.ci/run`` afeda99, the last row from ``make model-corners`` at commit 6979ce8 (its record
+``doc/model_long_runs.txt``). The first three rows come from the extracted int1. The refresh noise is
+larger than the kT/C of the sampling and drain capacitors at every corner.
 
 The estimate leaves out the switches' noise in the integrating phase beyond their kT/C, the refresh
 noise of the second integrator's batteries (shaped by the first integrator's gain), the noise of the
@@ -483,12 +510,11 @@ int1's phase margin (int1_stability) is taken on int1's schematic parts, without
 the flat extraction leaves no place to break the inverters' loops. The other stab1 figures, gain,
 settle, trim and dcmean use the extraction, and this view is listed in ``signoff/pending``.
 
-CI aims at 30 minutes. The clean-clone run of commit df86bca took 1772 s on 8 cores, with each
-whole-modulator run at 7.7 to 8.1 CPU-minutes on its first try, and the run of commit c5c1c76 took
-2199 s, with 9.9 to 11.5 CPU-minutes a first try, over the plan's 9 (``signoff/pending``,
-dcmean-cpu). About one such run in eight stops on
-'timestep too small' and is run again by the bench (three of fifteen in that run), which is listed in
-``signoff/pending`` (*Verification*).
+CI aims at 30 minutes. The clean-clone run of commit afeda99 took 2737 s on 8 cores, with each
+whole-modulator run at 9.8 to 10.9 CPU-minutes on its first try, over the plan's 9, and about 241
+CPU-minutes in all, over the plan's 200 (``signoff/pending``, dcmean-cpu and ci-cpu). Some
+whole-modulator runs stop on 'timestep too small' or find no operating point and are run again by the
+bench (two of fifteen in that run), which is listed in ``signoff/pending`` (*Verification*).
 
 Plots
 -----
@@ -498,13 +524,14 @@ Plots
 
 Model output spectrum of a 1 kHz sine at each set's peak level, for the ideal loop and the three
 corners' parameters, with the noise an estimate from .noise (``make model-corners`` at commit
-199287a).
+6979ce8).
 
 .. image:: model_sndr_levels.png
    :alt: model SNDR against input level from -80 to 0 dBFS, ideal loop and the three corners
 
-Model SNDR against input level for the same sets (``make model-corners`` at commit 199287a). At
--0.5 dBFS the corners give 67.4 to 71.8 dB and at 0 dBFS 48.7 to 48.8 dB, because the loop overloads.
+Model SNDR against input level for the same sets, each level the mean of six seeds (``make
+model-corners`` at commit 6979ce8). At -0.5 dBFS the corners give 67.4 to 71.8 dB and at 0 dBFS 48.6
+to 48.7 dB, because the loop overloads, so the usable range ends at -1 dBFS.
 
 .. image:: dc_transfer.png
    :alt: dc transfer of the whole modulator at tt, transistors and model, with the error against input
