@@ -275,8 +275,8 @@ eased.
      - The specification's settling term met in name only.
      - A crossing counts only where the loop gain falls at -10 dB/decade or steeper. The residual
        comes from a short transient of the harder step inside the model bench (``benches/int1_step.sp``),
-       with slewing as a step-dependent error. The short deck reads 76.8 ns at ss_cold against the
-       settle bench's 79.3 ns (``signoff/pending``, model-settle).
+       with slewing as a step-dependent error. The short deck reads 77.5 ns at ss_cold against the
+       settle bench's 80.5 ns for the same step (``.ci/run`` afeda99; ``signoff/pending``, model-settle).
      - The model bench at every corner; model tests on a made-up plateau and on made-up steps.
    * - R32
      - The inverters' white and 1/f noise entered the model without the factor ((Cs1 + Ccm1)/Cs1)^2
@@ -294,11 +294,13 @@ eased.
      - The VCM divider drew 20.2 uA because the summer's top-plate reset dumped the comparator's
        kickback into VCM.
      - The plan's power budget missed by 10x on that block.
-     - The summer's resets use vcms, a node of the vcm block's own (rhigh, 1 uA, 3 pF); the main
-       divider runs at 10 uA, with a 20 uA boost in reset only. It could not go lower as a plain
-       divider (``doc/notes/vcm-summer-node.md``).
-     - ``startup`` (t_start_us, vcm_settle_us, vcms_settle_us, the dividers' currents); ``stab1``;
-       ``dcmean``; ``power_budget``.
+     - The summer's resets use vcms, a node of the vcm block's own (rhigh, 1 uA, 3 pF). The main VCM
+       comes from a 0.5 uA rhigh divider through a two-stage Miller buffer (2.3 uA in all at tt), with
+       a 20 uA boost divider in reset only; as a plain divider it could not go below 10 uA without
+       missing int1_cm_stability (``doc/notes/vcm-summer-node.md``, ``doc/notes/vcm-buffer.md``). The
+       vcm block draws 3.9 uW at tt against 24.3 uW before.
+     - ``startup`` (bias_startup, vcm_settle, vcm_buffer_stability, the dividers' currents);
+       ``stab1``; ``dcmean``; ``power_budget``; the crossings (``doc/crossings.rst``).
    * - R35
      - int2 used int1's whole inverter at 8 uA.
      - 14 uW above the budget.
