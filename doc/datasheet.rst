@@ -212,7 +212,7 @@ are these:
      - ``.ci/run`` afeda99
    * - The same, every block on its schematic
      - at most 170 uW
-     - 104.0 uW (tt, 0 FS), on the circuits before this release's power work; not run again
+     - 104.0 uW (tt, 0 FS), on the circuits of that commit, before the bias, clkgen, vcm and int2 changes; not run again
      - schematic
      - ``make power-schematic`` at 591a1a3
    * - Supply power at the other corners

@@ -115,7 +115,7 @@ The plan's CPU table holds about 200 CPU-minutes for the whole specification, wi
 whole-modulator run at 9 CPU-minutes at most, all included. The table above comes to about 241
 CPU-minutes, over that total: the whole-modulator runs took 9.8 to 10.9 CPU-minutes a first try, and
 the start-up bench (a clocked second copy with the summer and comparator, and the VCM buffer's ac),
-stab2 (int2's gain deck) and the model bench (its settling step) grew with this release's blocks. A
+stab2 (int2's gain deck) and the model bench (its settling step) grew with the new vcm and int2 blocks. A
 2-core machine would need about 125 minutes for it, over CI's 120; on 8 cores it fits. Both are listed
 in ``signoff/pending`` (dcmean-cpu, ci-cpu).
 

@@ -111,7 +111,7 @@ all, and `doc/verification.rst` has what CI simulates and what it costs.
 | Common-mode recovery | 9 cycles (`signoff sim ... stab1 --corner tt --schematic`, commit 2097e76) | 8 cycles |
 | Supply power at -0.5 / 0 / +0.5 FS | 103.6 / 104.0 / 103.6 uW (`make power-schematic`, commit 591a1a3) | 105.9 / 106.5 / 106.1 uW |
 
-The extracted column is the clean-clone run above. The drawn int1 adds about 1.45 pF of wiring
+The extracted column is the clean-clone run of commit df86bca, on that commit's circuits, before the bias, clkgen, vcm and int2 changes. The drawn int1 adds about 1.45 pF of wiring
 capacitance, mostly to VSS and between neighbouring lines; the settling slows by about half, from
 the virtual grounds' and outputs' wiring and from the gate wires that divide the floating batteries'
 coupling capacitors (`doc/notes/int1-layout-*.md`).
