@@ -38,11 +38,15 @@ vccn nccn 0 dc 0 ac 1
 xccn nccn 0 cap_cmim w=8.2u l=8.2u
 vccp nccp 0 dc 0 ac 1
 xccp nccp 0 cap_cmim w=14.2u l=14.2u
+vcrn ncrn 0 dc 0 ac 1
+xcrn ncrn 0 cap_cmim w=11.6u l=11.6u
+vcrp ncrp 0 dc 0 ac 1
+xcrp ncrp 0 cap_cmim w=20u l=20u
 
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
-foreach name cs1 ci1 ccm1 cs2 ci2 ccm2 ca1 ca2 cb3 ccn ccp
+foreach name cs1 ci1 ccm1 cs2 ci2 ccm2 ca1 ca2 cb3 ccn ccp crn crp
   let c_$name = mag(i(v$name))/(2*pi*1e6)
   print c_$name
 end

@@ -2,13 +2,12 @@
 loop model."""
 
 import math
-import re
 import sys
 
 import numpy as np
 
-from spice import (FOLDER, ROOT, STACK, TEMP, VDD, SimulationError, TrimError, bench_body, code_params, figure,
-                   int1_gain, int2_gain, simulate, stack_devices, trimmed_code, values)
+from spice import (FOLDER, STACK, TEMP, VDD, SimulationError, TrimError, bench_body, capacitors, code_params,
+                   figure, int1_gain, int2_gain, simulate, stack_devices, trimmed_code, values)
 from watdsm.bitstream import MeasureError, crossings, read_table
 from watdsm.model import (BOLTZMANN, KELVIN, PEAK_LEVELS, SEEDS, USABLE_MARGIN_DB, ModelError, Params,
                           active_crossover, dynamic_range, level_sndr, peak_of, peak_sndr, step_settling, usable_top)
@@ -22,7 +21,6 @@ SWING_SIDE = 0.2
 IQ_TOLERANCE = 0.25
 WHITE_BAND = (2e6, 2e7)
 FLICKER_BAND = (100.0, 2e3)
-CAPACITORS = ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3", "ccn", "ccp", "crn", "crp")
 LOOP_CONTROL = """.control
 set num_threads=1
 ac dec 20 10 10g
@@ -32,25 +30,6 @@ wrdata loop.txt db(loop_p) 180/pi*cph(loop_p) db(loop_n) 180/pi*cph(loop_n)
 .endc
 .end
 """
-
-
-def capacitors(code):
-    """The caps bench's capacitors at the corner, with the inverters' refresh capacitors added at their
-    drawn sizes."""
-    inverter = (ROOT / "circuits" / "inv.sp").read_text()
-    added = []
-    for name in ("crn", "crp"):
-        size = re.search(rf"(?m)^x{name}\s+\S+\s+\S+\s+cap_cmim\s+(w=\S+\s+l=\S+)", inverter)
-        if not size:
-            raise MeasureError(f"no cap_cmim x{name} in the inverter's schematic")
-        added += [f"v{name} n{name} 0 dc 0 ac 1", f"x{name} n{name} 0 cap_cmim {size[1]}"]
-    body = bench_body("caps")
-    names = "foreach name cs1 ci1 ccm1 cs2 ci2 ccm2 ca1 ca2 cb3 ccn ccp"
-    if names not in body or "\n.control" not in body:
-        raise MeasureError("the caps bench no longer lists its capacitors as the model bench expects")
-    body = body.replace(names, names + " crn crp").replace("\n.control", "\n" + "\n".join(added) + "\n.control")
-    found = values(simulate("caps", body, params=code_params(code)))
-    return {name: figure(found, f"c_{name}", "caps") for name in CAPACITORS}
 
 
 def summer(code):

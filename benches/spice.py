@@ -241,10 +241,10 @@ def figure(found, name, deck):
 
 
 def capacitors(code):
-    """The integrators', the inverters' gate coupling and the summer's capacitors at the corner."""
+    """The integrators', the inverters' gate coupling and refresh, and the summer's capacitors at the corner."""
     found = values(simulate("caps", bench_body("caps"), params=code_params(code)))
     return {name: figure(found, f"c_{name}", "caps")
-            for name in ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3", "ccn", "ccp")}
+            for name in ("cs1", "ci1", "ccm1", "cs2", "ci2", "ccm2", "ca1", "ca2", "cb3", "ccn", "ccp", "crn", "crp")}
 
 
 def int1_gain(code):
