@@ -72,7 +72,8 @@ rf15 xint1.xnet<.>bn vcm1 10meg
 rf16 xint1.xnet<.>tp vcm1 10meg
 rf17 xint1.xnet<.>tn vcm1 10meg
 
-.option method=gear reltol=1e-4
+* 1 ps shunts for the nodes behind open switches: without them the op at xo = -0.2 found none with int1's schematic
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 let gain = vector(6)
