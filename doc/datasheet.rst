@@ -41,7 +41,8 @@ vinp, vinn, vrefp, clk, en, trim0 to trim3, imon, dout, ready, vdd and vss.
    * - EN
      - in
      - High runs the macro. Low turns the bias off, resets the integrators and holds DOUT and READY
-       low, with or without CLK.
+       low, with or without CLK. Hold EN low until VDD is within its range: the macro has no
+       power-on detector, and bias_ok does not watch the supply.
    * - TRIM[3:0]
      - in
      - Binary-weighted trim of the inverters' quiescent current, static.
@@ -60,11 +61,14 @@ Reset and output timing
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The control logic (``rtl/dsm_ctrl.sv``) has one asynchronous reset, rst_n, which is EN AND bias_ok.
-The bias block raises bias_ok once its current is up. The reset is asserted at once when either
-signal goes low. Its release passes through a two-flop synchroniser and takes effect on the second
-CLK rise after rst_n rises. From that release the integrators are held in reset (int_rst high) for 32
-CLK cycles, and READY rises 32 cycles after int_rst falls. READY is therefore high 66 CLK rises after
-rst_n rises, about 12.9 us at 5.12 MHz, and the bias start-up comes before that when EN rises.
+bias_ok rises once the bias block's reference carries a set share of its current. It does not watch
+the supply, so with EN high through a slow supply ramp the reset ends, and READY rises, before VDD
+reaches 1.14 V. EN is to be held low until VDD is within its range. The reset is asserted at once
+when either signal goes low. Its release passes through a two-flop synchroniser and takes effect on
+the second CLK rise after rst_n rises. From that release the integrators are held in reset
+(int_rst high) for 32 CLK cycles, and READY rises 32 cycles after int_rst falls. READY is therefore
+high 66 CLK rises after rst_n rises, about 12.9 us at 5.12 MHz, and the bias start-up comes before
+that when EN rises.
 
 EN low clears DOUT and READY at once through the asynchronous reset. It also forces int_rst in the
 transistor buffers that drive the integrators, so the integrators are reset even before the logic
@@ -76,14 +80,13 @@ VINP above VINN gives more ones, and the mean of the stream taken as +-1 values 
 The first bit read at the CLK fall after READY rises is the decision made 31 cycles after the
 integrators were released.
 
-In the macro bias_ok stays low until the bias current is up, so every power-up passes through a
-reset. For the case in which rst_n is high from the first moment, the logic holds an 8-bit power-up
+For the case in which rst_n is high from the first moment, the logic holds an 8-bit power-up
 signature, reset by rst_n to the complement of its pattern and loaded with the pattern at every CLK
 rise. Until it holds the pattern, each CLK rise restarts the synchroniser, whose low output resets
 DOUT, the counter, int_rst and READY, and the normal sequence follows. A random power-up state
 matches the pattern in about one case in 256. In that case no reset takes place, and the counter,
-int_rst and READY start from their random state. Holding EN low until the supply is up avoids this
-case. Before the first CLK rise or reset the outputs of the logic are undefined.
+int_rst and READY start from their random state. Holding EN low until VDD is within its range avoids
+this case. Before the first CLK rise or reset the outputs of the logic are undefined.
 
 Operating conditions
 --------------------
@@ -153,7 +156,7 @@ are these:
   8 cores), which runs ``signoff run`` on ``signoff/int1.toml`` and ``signoff/watdsm.toml``. It ran
   every row below except the untrimmed spread and the schematic power.
 - The untrimmed spread comes from ``make trim-sweep`` at commit 390dde5, and the schematic power from
-  ``make power-schematic`` at commit 591a1a3.
+  ``make power-schematic`` at commit 62a9b4a, whose circuits are those of afeda99.
 
 .. list-table::
    :header-rows: 1
@@ -212,9 +215,10 @@ are these:
      - ``.ci/run`` afeda99
    * - The same, every block on its schematic
      - at most 170 uW
-     - 104.0 uW (tt, 0 FS), on the circuits of that commit, before the bias, clkgen, vcm and int2 changes; not run again
+     - 62.71 / 63.12 / 62.71 uW at -0.5 / 0 / +0.5 FS (tt); 65.25 / 65.66 / 65.25 uW on the extracted
+       int1 in ``.ci/run`` afeda99
      - schematic
-     - ``make power-schematic`` at 591a1a3
+     - ``make power-schematic`` at 62a9b4a
    * - Supply power at the other corners
      - printed
      - 91.68 uW (ff_hot, 0 FS)

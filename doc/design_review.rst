@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn by reviewers who saw only the
 the plan. They worked concrete cases through it step by step and reported the faults below (R1 to R12),
 and the plan was fixed. A second reading of the plan and the specification found R13;
 R14 comes from the record of CI's first runs of the whole circuit. The fixes for both were read once
-more against the specification and the revised plan, which found R15 to R19. R20 to R29 come from a reading of the first landed circuit and its CI run (below), and R30 to R38 from a
-reading of the model, the circuits and the drawn core after the specification was signed off. Each row names the test
+more against the specification and the revised plan, which found R15 to R19. R20 to R29 come from a reading of the first landed circuit and its CI run (below), R30 to R38 from a
+reading of the model, the circuits and the drawn core after the specification was signed off, and R39
+from a slow supply ramp of the whole macro run outside the project's benches. Each row names the test
 or run that now covers it; where that test is still to come, the row says so and the item is listed in
 ``signoff/pending``.
 
@@ -328,3 +329,8 @@ eased.
      - t_settle_ns is the larger of the step from reset and the 1 FS step from a displaced output;
        both are printed too.
      - The settle row at three corners and settle_ss_high_supply.
+   * - R39
+     - bias_ok does not watch VDD: with EN high through a slow supply ramp, READY rose below 1.14 V.
+     - READY before VDD is in range.
+     - The datasheet asks for EN low until VDD is in range.
+     - None: documents only, no bench.

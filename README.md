@@ -109,9 +109,11 @@ all, and `doc/verification.rst` has what CI simulates and what it costs.
 | Inverter DC gain | 53.85 dB (`signoff sim signoff/watdsm.toml gain --corner tt`, commit f84c850) | 53.85 dB |
 | Settling, 1.7 FS step | 38.1 ns (`signoff sim ... settle --corner tt --schematic`, commit 2097e76) | 58.3 ns |
 | Common-mode recovery | 9 cycles (`signoff sim ... stab1 --corner tt --schematic`, commit 2097e76) | 8 cycles |
-| Supply power at -0.5 / 0 / +0.5 FS | 103.6 / 104.0 / 103.6 uW (`make power-schematic`, commit 591a1a3) | 105.9 / 106.5 / 106.1 uW |
+| Supply power at -0.5 / 0 / +0.5 FS | 62.71 / 63.12 / 62.71 uW (`make power-schematic`, commit 62a9b4a) | 65.25 / 65.66 / 65.25 uW |
 
-The extracted column is the clean-clone run of commit df86bca, on that commit's circuits, before the bias, clkgen, vcm and int2 changes. The drawn int1 adds about 1.45 pF of wiring
+The extracted power comes from the clean-clone run of commit afeda99; the commits after it up to
+62a9b4a change benches and documents only, so both power figures are of the same circuits. The other extracted figures are the clean-clone run of commit df86bca, on that commit's
+circuits, before the bias, clkgen, vcm and int2 changes. The drawn int1 adds about 1.45 pF of wiring
 capacitance, mostly to VSS and between neighbouring lines; the settling slows by about half, from
 the virtual grounds' and outputs' wiring and from the gate wires that divide the floating batteries'
 coupling capacitors (`doc/notes/int1-layout-*.md`).
@@ -200,7 +202,7 @@ means that everything that failed is on the pending list, which is not a sign-of
 | VREFP | in | DAC high reference, at most VDD; full scale is VREFP - VSS as a differential peak |
 | VINP, VINN | in | differential input, common mode VDD/2 +- 0.1 V |
 | CLK | in | 5.12 MHz, 50 +- 5 % duty |
-| EN | in | 1 runs; 0 turns the bias off, resets the integrators and holds DOUT and READY low |
+| EN | in | 1 runs; 0 turns the bias off, resets the integrators and holds DOUT and READY low; hold at 0 until VDD is within its range, since nothing in the macro watches the supply |
 | TRIM[3:0] | in | binary-weighted trim of the inverters' quiescent current, static |
 | IMON | out | a replica of the inverters' current, Iq/24 (333 nA at target), sunk from a tester holding the pin at VDD/2 |
 | DOUT | out | bitstream, 1 = +1, changes after CLK rises |
