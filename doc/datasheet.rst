@@ -514,8 +514,8 @@ int1's phase margin (int1_stability) is taken on int1's schematic parts, without
 the flat extraction leaves no place to break the inverters' loops. The other stab1 figures, gain,
 settle, trim and dcmean use the extraction, and this view is listed in ``signoff/pending``.
 
-CI aims at 30 minutes. The clean-clone run of commit afeda99 took 2737 s on 8 cores, with each
-whole-modulator run at 9.8 to 10.9 CPU-minutes on its first try, over the plan's 9, and about 241
+CI aims at 30 minutes. The clean-clone run of commit f62a99d took 2567 s on 8 cores, with each
+whole-modulator run at 10.0 to 10.8 CPU-minutes on its first try, over the plan's 9, and about 220
 CPU-minutes in all, over the plan's 200 (``signoff/pending``, dcmean-cpu and ci-cpu). Some
 whole-modulator runs stop on 'timestep too small' or find no operating point and are run again by the
 bench (two of fifteen in that run), which is listed in ``signoff/pending`` (*Verification*).

@@ -112,8 +112,9 @@ all, and `doc/verification.rst` has what CI simulates and what it costs.
 | Supply power at -0.5 / 0 / +0.5 FS | 62.71 / 63.12 / 62.71 uW (`make power-schematic`, commit 62a9b4a) | 65.25 / 65.66 / 65.25 uW |
 
 The extracted power comes from the clean-clone run of commit afeda99; the commits after it up to
-62a9b4a change benches and documents only, so both power figures are of the same circuits. The other extracted figures are the clean-clone run of commit df86bca, on that commit's
-circuits, before the bias, clkgen, vcm and int2 changes. The drawn int1 adds about 1.45 pF of wiring
+62a9b4a change benches and documents only, so both power figures are of the same circuits. The
+other extracted figures are the clean-clone run of commit df86bca, on that commit's circuits, before
+the bias, clkgen, vcm and int2 changes. The drawn int1 adds about 1.45 pF of wiring
 capacitance, mostly to VSS and between neighbouring lines; the settling slows by about half, from
 the virtual grounds' and outputs' wiring and from the gate wires that divide the floating batteries'
 coupling capacitors (`doc/notes/int1-layout-*.md`).

@@ -4,7 +4,7 @@
 exit 1 in all three runs. Each transient finished and printed its bits; the bench then stopped in the
 model's int2 gain deck with 'Transient op failed, timestep too small'. Of its three ac runs, those at
 xo = 0 and +0.2 V converged; at xo = -0.2 V gmin stepping, source stepping and the pseudo-transient
-all failed, with every bias node at NaN. The run took 90 CPU-s before it failed.
+all failed, with every bias node at NaN. The deck, run again by hand, took 90 CPU-s to fail.
 
 Cause: the deck had no `rshunt`, so the nodes that connect only through open switches and
 capacitors had no DC path, the failure already met at the slow and cold crossings
